@@ -1,0 +1,101 @@
+* tolfuse read bench
+.include ../cells/tolfuse.spice
+
+* supplies
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source vdd 1
+Vv2v v2v_source 0 {v2v}
+Rv2v v2v_source v2v 50
+Vvccd vccd_source 0 {vccd}
+Rvccd vccd_source vccd 1
+
+* Reads every 200 ns from 800 ns, after the control logic's power-on reset: in each
+* row verify with DIN 1, verify with DIN 0, then normal.
+* A, DIN and VFY change 50 ns before each RD edge and 130 ns after it.
+Vrd rd_source 0 pulse(0 {vccd} 800n 1n 1n 20n 200n)
+Rrd rd_source rd 200
+Vvfy vfy_source 0 pulse(0 {vccd} 750n 1n 1n 399n 600n)
+Rvfy vfy_source vfy 200
+Vdin din_source 0 pulse(0 {vccd} 750n 1n 1n 199n 600n)
+Rdin din_source din 200
+Va3 a3_source 0 pulse(0 {vccd} 1350n 1n 1n 599n 1200n)
+Ra3 a3_source a3 200
+Va4 a4_source 0 pulse(0 {vccd} 1950n 1n 1n 1199n 2400n)
+Ra4 a4_source a4 200
+Va0 a0_source 0 0
+Ra0 a0_source a0 200
+Va1 a1_source 0 0
+Ra1 a1_source a1 200
+Va2 a2_source 0 0
+Ra2 a2_source a2 200
+Vpgm pgm_source 0 0
+Rpgm pgm_source pgm 200
+
+* macro, DOUT into 20 fF
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Cdout0 dout0 0 20f
+Cdout1 dout1 0 20f
+Cdout2 dout2 0 20f
+Cdout3 dout3 0 20f
+Cdout4 dout4 0 20f
+Cdout5 dout5 0 20f
+Cdout6 dout6 0 20f
+Cdout7 dout7 0 20f
+
+* Checkerboard: bit (r, c) is 1 where r + c is odd, so its BL-side link (a) is
+* blown. Intact links are 120 ohm on the BL side and 200 ohm on the BLB side.
+.param inverse=0 blown=20k
+.param ri_r0c0a={(inverse ? 1 : 0) ? blown : 120} ri_r0c0b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r0c1a={(inverse ? 0 : 1) ? blown : 120} ri_r0c1b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r0c2a={(inverse ? 1 : 0) ? blown : 120} ri_r0c2b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r0c3a={(inverse ? 0 : 1) ? blown : 120} ri_r0c3b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r0c4a={(inverse ? 1 : 0) ? blown : 120} ri_r0c4b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r0c5a={(inverse ? 0 : 1) ? blown : 120} ri_r0c5b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r0c6a={(inverse ? 1 : 0) ? blown : 120} ri_r0c6b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r0c7a={(inverse ? 0 : 1) ? blown : 120} ri_r0c7b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r1c0a={(inverse ? 0 : 1) ? blown : 120} ri_r1c0b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r1c1a={(inverse ? 1 : 0) ? blown : 120} ri_r1c1b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r1c2a={(inverse ? 0 : 1) ? blown : 120} ri_r1c2b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r1c3a={(inverse ? 1 : 0) ? blown : 120} ri_r1c3b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r1c4a={(inverse ? 0 : 1) ? blown : 120} ri_r1c4b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r1c5a={(inverse ? 1 : 0) ? blown : 120} ri_r1c5b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r1c6a={(inverse ? 0 : 1) ? blown : 120} ri_r1c6b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r1c7a={(inverse ? 1 : 0) ? blown : 120} ri_r1c7b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r2c0a={(inverse ? 1 : 0) ? blown : 120} ri_r2c0b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r2c1a={(inverse ? 0 : 1) ? blown : 120} ri_r2c1b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r2c2a={(inverse ? 1 : 0) ? blown : 120} ri_r2c2b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r2c3a={(inverse ? 0 : 1) ? blown : 120} ri_r2c3b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r2c4a={(inverse ? 1 : 0) ? blown : 120} ri_r2c4b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r2c5a={(inverse ? 0 : 1) ? blown : 120} ri_r2c5b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r2c6a={(inverse ? 1 : 0) ? blown : 120} ri_r2c6b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r2c7a={(inverse ? 0 : 1) ? blown : 120} ri_r2c7b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r3c0a={(inverse ? 0 : 1) ? blown : 120} ri_r3c0b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r3c1a={(inverse ? 1 : 0) ? blown : 120} ri_r3c1b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r3c2a={(inverse ? 0 : 1) ? blown : 120} ri_r3c2b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r3c3a={(inverse ? 1 : 0) ? blown : 120} ri_r3c3b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r3c4a={(inverse ? 0 : 1) ? blown : 120} ri_r3c4b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r3c5a={(inverse ? 1 : 0) ? blown : 120} ri_r3c5b={(inverse ? 1 : 0) ? 200 : blown}
+.param ri_r3c6a={(inverse ? 0 : 1) ? blown : 120} ri_r3c6b={(inverse ? 0 : 1) ? 200 : blown}
+.param ri_r3c7a={(inverse ? 1 : 0) ? blown : 120} ri_r3c7b={(inverse ? 1 : 0) ? 200 : blown}
+
+.tran 0.5n 3.2u 0 10n
+
+.control
+set wr_singlescale
+set wr_vecnames
+set vectors = ( v(rd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) )
+foreach node xdut.xarray.xlink_r0c0a.imon xdut.xarray.xlink_r0c0b.imon xdut.xarray.xlink_r0c1a.imon xdut.xarray.xlink_r0c1b.imon xdut.xarray.xlink_r0c2a.imon xdut.xarray.xlink_r0c2b.imon xdut.xarray.xlink_r0c3a.imon xdut.xarray.xlink_r0c3b.imon xdut.xarray.xlink_r0c4a.imon xdut.xarray.xlink_r0c4b.imon xdut.xarray.xlink_r0c5a.imon xdut.xarray.xlink_r0c5b.imon xdut.xarray.xlink_r0c6a.imon xdut.xarray.xlink_r0c6b.imon xdut.xarray.xlink_r0c7a.imon xdut.xarray.xlink_r0c7b.imon xdut.xarray.xlink_r1c0a.imon xdut.xarray.xlink_r1c0b.imon xdut.xarray.xlink_r1c1a.imon xdut.xarray.xlink_r1c1b.imon xdut.xarray.xlink_r1c2a.imon xdut.xarray.xlink_r1c2b.imon xdut.xarray.xlink_r1c3a.imon xdut.xarray.xlink_r1c3b.imon xdut.xarray.xlink_r1c4a.imon xdut.xarray.xlink_r1c4b.imon xdut.xarray.xlink_r1c5a.imon xdut.xarray.xlink_r1c5b.imon xdut.xarray.xlink_r1c6a.imon xdut.xarray.xlink_r1c6b.imon xdut.xarray.xlink_r1c7a.imon xdut.xarray.xlink_r1c7b.imon xdut.xarray.xlink_r2c0a.imon xdut.xarray.xlink_r2c0b.imon xdut.xarray.xlink_r2c1a.imon xdut.xarray.xlink_r2c1b.imon xdut.xarray.xlink_r2c2a.imon xdut.xarray.xlink_r2c2b.imon xdut.xarray.xlink_r2c3a.imon xdut.xarray.xlink_r2c3b.imon xdut.xarray.xlink_r2c4a.imon xdut.xarray.xlink_r2c4b.imon xdut.xarray.xlink_r2c5a.imon xdut.xarray.xlink_r2c5b.imon xdut.xarray.xlink_r2c6a.imon xdut.xarray.xlink_r2c6b.imon xdut.xarray.xlink_r2c7a.imon xdut.xarray.xlink_r2c7b.imon xdut.xarray.xlink_r3c0a.imon xdut.xarray.xlink_r3c0b.imon xdut.xarray.xlink_r3c1a.imon xdut.xarray.xlink_r3c1b.imon xdut.xarray.xlink_r3c2a.imon xdut.xarray.xlink_r3c2b.imon xdut.xarray.xlink_r3c3a.imon xdut.xarray.xlink_r3c3b.imon xdut.xarray.xlink_r3c4a.imon xdut.xarray.xlink_r3c4b.imon xdut.xarray.xlink_r3c5a.imon xdut.xarray.xlink_r3c5b.imon xdut.xarray.xlink_r3c6a.imon xdut.xarray.xlink_r3c6b.imon xdut.xarray.xlink_r3c7a.imon xdut.xarray.xlink_r3c7b.imon
+  set vectors = ( $vectors v($node) )
+end
+save $vectors
+
+* run the checkerboard, then its inverse
+run
+wrdata read_checker.dat $vectors
+alterparam inverse=1
+reset
+run
+wrdata read_inverse.dat $vectors
+.endc
+
+.end

@@ -1,0 +1,102 @@
+* tolfuse verify threshold bench
+.include ../cells/tolfuse.spice
+
+* supplies, up together in 100 ns
+Vvdd vdd_source 0 pwl(0 0 100n {vdd})
+Rvdd vdd_source vdd 1
+Vv2v v2v_source 0 pwl(0 0 100n {v2v})
+Rv2v v2v_source v2v 50
+Vvccd vccd_source 0 pwl(0 0 100n {vccd})
+Rvccd vccd_source vccd 1
+
+* One verify read of row 2 with DIN 1 at 800 ns, after the control logic's power-on reset. Column 4 holds the bit under
+* test: its BL link is bisected against the reference and its BLB link is 200 ohm.
+* The other seven cells of the row are either all intact (the most SL current) or
+* all blown on the BL side, so their sense amplifiers resolve 0 in one case and 1 in
+* the other.
+Vrd rd_source 0 pwl(0 0 800n 0 801n {vccd} 821n {vccd} 822n 0)
+Rrd rd_source rd 200
+Va4 a4_source 0 pwl(0 0 150n 0 151n {vccd})
+Ra4 a4_source a4 200
+Vdin din_source 0 pwl(0 0 150n 0 151n {vccd})
+Rdin din_source din 200
+Vvfy vfy_source 0 pwl(0 0 150n 0 151n {vccd})
+Rvfy vfy_source vfy 200
+Va0 a0_source 0 0
+Ra0 a0_source a0 200
+Va1 a1_source 0 0
+Ra1 a1_source a1 200
+Va2 a2_source 0 0
+Ra2 a2_source a2 200
+Va3 a3_source 0 0
+Ra3 a3_source a3 200
+Vpgm pgm_source 0 0
+Rpgm pgm_source pgm 200
+
+* macro, DOUT into 20 fF
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Cdout0 dout0 0 20f
+Cdout1 dout1 0 20f
+Cdout2 dout2 0 20f
+Cdout3 dout3 0 20f
+Cdout4 dout4 0 20f
+Cdout5 dout5 0 20f
+Cdout6 dout6 0 20f
+Cdout7 dout7 0 20f
+
+.param r_test=8k rest_blown=0
+.param ri_r2c4a={r_test} ri_r2c4b=200
+.param ri_r2c0a={rest_blown ? 50k : 150} ri_r2c0b={rest_blown ? 200 : 150}
+.param ri_r2c1a={rest_blown ? 50k : 150} ri_r2c1b={rest_blown ? 200 : 150}
+.param ri_r2c2a={rest_blown ? 50k : 150} ri_r2c2b={rest_blown ? 200 : 150}
+.param ri_r2c3a={rest_blown ? 50k : 150} ri_r2c3b={rest_blown ? 200 : 150}
+.param ri_r2c5a={rest_blown ? 50k : 150} ri_r2c5b={rest_blown ? 200 : 150}
+.param ri_r2c6a={rest_blown ? 50k : 150} ri_r2c6b={rest_blown ? 200 : 150}
+.param ri_r2c7a={rest_blown ? 50k : 150} ri_r2c7b={rest_blown ? 200 : 150}
+
+.tran 0.5n 920n 0 10n
+
+.control
+save v(dout4) v(vccd)
+* Bisect in log steps from 2.5 to 30 kohm until within 2 %, for both cases. A threshold
+* outside the range ends within 2 % of the end it lies beyond.
+* vectors made before the first run stay in the const plot across runs
+let low = 0
+let high = 0
+let middle = 0
+let last = 0
+let steps = 0
+let r_kohm = 0
+let r_intact_kohm = 0
+let r_blown_kohm = 0
+foreach case 0 1
+  alterparam rest_blown = $case
+  let low = 2500
+  let high = 30000
+  let steps = 0
+  while (high / low gt 1.02) & (steps lt 12)
+    let middle = sqrt(low * high)
+    let steps = steps + 1
+    alterparam r_test = $&middle
+    reset
+    run
+    let last = length(v(dout4)) - 1
+    if v(dout4)[last] gt v(vccd)[last] / 2
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let r_kohm = sqrt(low * high) / 1000
+  if $case = 0
+    let r_intact_kohm = r_kohm
+    print r_intact_kohm
+  else
+    let r_blown_kohm = r_kohm
+    print r_blown_kohm
+  end
+  print r_kohm
+end
+.endc
+
+.end

@@ -1,0 +1,63 @@
+* tolfuse write-read bench
+.include ../cells/tolfuse.spice
+
+* supplies, V2V and VCCD up in 100 ns, VDD at the program supply from the start
+* until the tester moves it to the read supply, in 1 us, for the read-back
+.model supply_level dac_bridge out_low={vpgm} out_high={vdd} t_rise=1u t_fall=1u
+Asupply [dsupply] [vdd_source] supply_level
+Rvdd vdd_source vdd 1
+Vv2v v2v_source 0 pwl(0 0 100n {v2v})
+Rv2v v2v_source v2v 50
+Vvccd vccd_source 0 pwl(0 0 100n {vccd})
+Rvccd vccd_source vccd 1
+
+* The tester runs in Icarus: the program-verify sequencer with its 10 MHz clock, then
+* a read-back of every row in both modes at the read supply. It writes write_read.txt in the run folder.
+* Its pins reach the macro through 1 ns edges and 200 ohm.
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/write_read_tester.vvp"]
+.model to_pin dac_bridge out_low=0 out_high={vccd} t_rise=1n t_fall=1n
+.model from_pin adc_bridge in_low=0.6 in_high=0.9 rise_delay=100p fall_delay=100p
+Atester [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [da4 da3 da2 da1 da0 ddin dpgm drd dvfy dsupply] tester
+Aout [da4 da3 da2 da1 da0 ddin dpgm drd dvfy] [a4_source a3_source a2_source a1_source a0_source din_source pgm_source rd_source vfy_source] to_pin
+Ain [dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] from_pin
+Ra0 a0_source a0 200
+Ra1 a1_source a1 200
+Ra2 a2_source a2 200
+Ra3 a3_source a3 200
+Ra4 a4_source a4 200
+Rdin din_source din 200
+Rpgm pgm_source pgm 200
+Rrd rd_source rd 200
+Rvfy vfy_source vfy 200
+
+* macro, DOUT into 20 fF
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Cdout0 dout0 0 20f
+Cdout1 dout1 0 20f
+Cdout2 dout2 0 20f
+Cdout3 dout3 0 20f
+Cdout4 dout4 0 20f
+Cdout5 dout5 0 20f
+Cdout6 dout6 0 20f
+Cdout7 dout7 0 20f
+
+* Links blow after 1 us above 5 mA to 50 kohm (the defaults), except two. Bit 13
+* (row 1, column 5, BL side) blows only to 3 kohm, so verify fails and it must end
+* flagged after four pulses. Bit 22 (row 2, column 6, BLB side) needs 3 us, so the
+* first 2 us pulse leaves it intact and a retry blows it.
+.param rb_r1c5a=3k tb_r2c6b=3u
+
+* This bench runs with a 100 fC charge tolerance, where the threshold benches use
+* 1 fC, to keep its 36 pulses and 78 reads within the CI time. Its reads compare
+* links of 50 kohm or 3 kohm against 120 to 200 ohm partners and the 8.7 kohm
+* reference, hundreds of millivolts from the latch's decision point.
+.option chgtol=1e-13 abstol=1e-10
+
+.tran 1n 140u 0 9n
+
+.control
+save v(dout0) v(pgm)
+run
+.endc
+
+.end

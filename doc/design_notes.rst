@@ -1,0 +1,153 @@
+Design notes
+============
+
+Each note records a design failure met on the way to the present circuit: what failed,
+its cause and its fix. Figures name the run that made them. "Scratch run" means a block
+bench run by hand on the schematic, outside sign-off.
+
+Program path
+------------
+
+Program path spread
+   The path without the link was measured first, before any ballast was drawn, by a
+   settled transient of ``benches/program_path.sp`` (row driver, PD driver, array and the
+   top level's 2.5 ohm SL wire estimate). From ss, 125 C, 4.75 V with a 200 ohm link to
+   ff, -40 C, 5.25 V with a 120 ohm link the path falls from 200 ohm to 126 ohm, 1.6 times,
+   against the 3 times that both program rows allow. The program current is 11.9 mA at
+   ss (row: at least 10 mA) and 21.4 mA at ff (row: at most 25 mA) in the scratch run, so
+   no ballast is used. The program bench on the whole macro gives the signed-off figures.
+
+Pull-down gate bump at switch turn-on
+   The SL pull-down gate rose to 0.34 V when the SL switch turned on at tt, and the program
+   current overshot to 18.7 mA. A 0.4 ns edge on the switch gate coupled SL into the
+   pull-down gate. The switch gate pull-down was cut from 8 um to 1 um (turn-on in about
+   3 ns) and the pull-down gate's holding NMOS widened from 8 um to 12 um.
+
+Break-before-make margin at ff
+   The turn-on margin between the pull-down gate falling and the switch gate drive was
+   1.0 ns at ff. The PMOS of the program-go NOR was made weaker (1 um by 1 um), which gives
+   2.3 ns.
+
+SL above 5.5 V at the end of a pulse
+   At ff, SL overshot to 5.56 V when a pulse ended. PD fell before the row switch turned
+   off, SL floated to VDD, and the switch gate edge pushed it higher. The PD driver's NMOS
+   was cut from 8 um to 1 um, so PD falls slowly and holds SL down while the switch turns
+   off. Peak SL is now 4.5 V. The control logic must therefore never drop PDIN before
+   PGMROW.
+
+Sensing path
+------------
+
+Latch offset grew with a larger input pair
+   The first latch had an input offset sigma of 9.2 mV, and a larger input pair made it
+   worse (11 to 12 mV). The tail was switched by SAE, so the tail node jumped about 1 V
+   at SAE and dragged the floating input gates by an amount that depended on each
+   device's mismatch. The tail is now on from the moment the input switches close until
+   SAE falls (a NOR of SWN, SW1, SW0 and SAE), and the input pair is 12 um by 1 um.
+   Sigma is 4.7 to 5.2 mV over the corners in 20 fixed-seed samples (scratch run of
+   ``benches/blocks/sense.sp``).
+
+Slow decision at slowp_cold
+   The latch took 4.3 ns to resolve a 5 mV input at slowp_cold. A wider, shorter input
+   pair of the same area and a stronger cross-coupled NMOS (4 um by 0.5 um) bring it to
+   2.8 ns.
+
+Verify threshold low at slowp_cold
+   With a single reference leg the verify threshold was 7.0 kohm at slowp_cold against
+   8.5 kohm expected. When the input switches opened, the eight REF-side switches dumped
+   their channel charge into REF while each INN was still connected, and REF dipped
+   about 90 mV against 17 mV on a bitline. Antiphase dummy switches recovered only 2 mV
+   and were removed. The reference is now eight identical legs in parallel with a MIM
+   capacitor, so REF looks like eight bitlines tied together and every disturbance
+   appears equally on BL and REF. slowp_cold moved to 8.37 kohm and tt to 8.70 kohm
+   (scratch run). The row driver's reference return switch carries all eight leg
+   currents, so it was widened to 150 um, because each ohm of it moves the verify
+   threshold by 8 ohm.
+
+Held inputs kicked below ground at ff
+   In the first whole-macro reads, verify reads at ff and normal reads at slowp_cold
+   returned wrong words (28 and 32 wrong bits of 192 in ``read``), while the block bench had
+   passed. At ff the latch inputs held 0.09 V (BL) against 0.39 V (REF) until the input
+   switches opened, then both were pulled about 0.7 V below ground and came back with the
+   sign flipped when SAE fired. The floating inputs were held only on the input pair's
+   gates, and the tail, still switched by a slow NOR, fell by 0.9 V in the gap between the
+   switches opening and SAE. A 200 fF MIM hold capacitor now sits on INP and on INN (REF
+   carries eight of them in a verify read and a bitline one, so the 8 to 1 ratio of the
+   reference is kept), and the tail is switched by SAE alone. The input switches were
+   widened from 1 um to 2 um so the hold capacitors settle at slowp_cold.
+
+Output latch flipped back at slown_cold
+   With the inputs held, slown_cold still gave 12 wrong bits: the sense latch decided
+   correctly, but the output latch was written only part of the way during DLAT and fell
+   back when DLAT ended. At slown_cold the 5 V NMOS write stack is slow and the PMOS keeper
+   fast. The write stacks were widened from 3 um to 6 um and the keepers' PMOS made weaker
+   (0.5 um by 1 um).
+
+Normal-read threshold that followed the simulator's tolerances
+   After the sense amplifier got its hold capacitors, ``normal_threshold`` gave 1.0 kohm at
+   slowp_cold and 0.93 kohm at tt, against 0.2 kohm before. With 800 ohm against the 200 ohm
+   partner the latch inputs held a 30 mV difference the right way, and the latch still
+   resolved the other way. The same tt bisection gave 0.20 kohm with gear integration, 0.65
+   kohm with gear and a charge tolerance of 100 fC, 0.26 kohm with trapezoidal integration at
+   the default 10 fC, and 0.20 kohm at 1 fC (scratch runs of the bench's deck). The benches
+   had run with a charge tolerance of 100 fC to save time, while the held signal on a 200 fF
+   hold capacitor is only a few fC. Every bench now runs with ``chgtol=1e-15``. The inverters
+   that were added between the latch outputs and the output latch's write stacks at the same
+   time, to make the latch outputs' loads independent of the held data, were kept.
+
+Control logic
+-------------
+
+Power-on reset too long
+   The first power-on reset (a 0.42 um by 20 um PMOS into 0.5 pF) lasted 1.4 us at tt,
+   and the first read was lost. It is now 8 um long into a 12 um by 12 um MIM capacitor,
+   about 350 ns at tt and 500 ns at slowp_cold. Every bench starts its first read or
+   program pulse at 800 ns or later.
+
+Latch outputs shorted to the pins
+   The address latch seemed not to hold. Internal nodes named a0 to a4, din, vfy, pgm and
+   rd matched port names in case-blind SPICE, so the latch outputs were tied to the pins.
+   They were renamed.
+
+PGM during a read cut the read short
+   A PGM raised during a read stopped SAE from firing and left the load controls mid-rail,
+   because the PGM recovery delay gated the read's start signal directly. A started read
+   now holds itself on through a NAND, and the recovery holds back only the start.
+
+Verify read after a program pulse used the wrong side
+   With RD 2 ns after PGM fell, the data latch was open for only 1.5 ns, reached 0.9 V,
+   and its keeper restored the old DIN. A read now closes the latches through a 3 to 7 ns
+   delay stage, inside the 20 ns hold, while PGM still closes them at once.
+
+Slow read at ss
+   RD to DLAT falling was 56 ns at ss. The request latch had three PMOS in series, and the
+   row tail's 200 fF capacitor had to charge before RDROW could rise. A NAND request latch,
+   a 50 fF tail capacitor and trimmed delay stages bring it to 44.4 ns.
+
+Testbenches
+-----------
+
+Comparisons in ngspice control blocks
+   The first threshold bisections returned values such as 0.9 for a flag. In an ngspice
+   ``.control`` block, ``>`` on a ``let`` or ``if`` line is an output redirection, not a
+   comparison, so the flag took the DOUT voltage and a file was written. The benches use
+   ``gt`` and ``lt``.
+
+Vectors lost across runs
+   A vector made after the first ``run`` lives in that run's plot and is gone once the next
+   run starts a new plot. Every vector that a bisection keeps is made before the first run,
+   in the const plot, and only updated afterwards.
+
+Time reversal in the write-read tester
+   The first ``write_read`` run at tt gave the right result but printed 244 "time
+   reversal" errors from ngspice's Icarus shim. After a rejected analog timestep the
+   analog side steps back behind the Verilog time, and the shim reports it whenever the
+   step back is longer than one Verilog time unit (1 ps then). The tester now runs on a
+   10 ns unit and the bench's largest analog step is 9 ns, so no step back can exceed it.
+
+CI time of the write-read bench
+   With a 1 fC charge tolerance, ``write_read`` was on course for about 65 minutes a corner on a loaded
+   machine, beyond the bench's time-out. It runs at 100 fC instead (25 to 39 minutes a
+   corner in the CI run), which its reads can afford because every one of them compares
+   signals more than 150 mV apart. The slow ramps of ``power_up`` were shortened from 5 us
+   to 2 us, still four times the power-on reset.

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again later by reading the
+plan and the specification. The table keeps every failing case that was found, its fix,
+and the run that covers it. A result of "open" means that the covering run does not yet
+pass, and the item stands in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 1
+     - Eight latches kick 1.5 to 5 fC each into the shared REF node at SAE, moving it by
+       0.2 to 0.4 V and the verify threshold by 1 to 12 kohm.
+     - serious
+     - The sense amplifier's input switches connect BL, BLB or REF only while the bitlines
+       develop, and open before SAE.
+     - ``verify_threshold`` with the other seven columns all intact and all blown, and
+       the row ``threshold_verify_mismatch``. Met: 6.8 to 9.8 kohm over the corners with both cases, schematic.
+   * - 2
+     - In verify the loads of all 16 links return through the selected SL while the
+       reference returns to VSS, so the threshold falls by up to 16 times the SL
+       resistance, below 5 kohm at ff.
+     - serious
+     - Only the DIN-side weak loads are on in verify, and the reference returns through
+       the selected row's SL (return switch in ``tolfuse_rowdrv``). SL wire at most 5 ohm.
+     - ``verify_threshold``, both cases of the rest of the row. Met: the two cases differ by at most 0.16 kohm at any corner, schematic.
+   * - 3
+     - VDD up while V2V is absent: the level shifters wake at random and a link carries
+       9 to 25 mA for as long as V2V stays away.
+     - serious
+     - A clamp in the VDD domain of every row and PD driver holds the SL switch off and
+       PD, PDB low while V2V is below about 1.3 V. PGM acts on its rising edge only.
+     - ``power_up`` and the row ``power_up_link_current``. Met: at most 13.8 uA (slown_cold) over the 24 cases at every corner, schematic.
+   * - 4
+     - The kit's fs section makes the 5 V NMOS slow and the PMOS fast, so the plan's
+       skewed crossing was the easiest case for the level shifters.
+     - serious
+     - Corners ``slown_cold`` (fs, 5.5 V, -40 C) and ``slowp_cold`` (sf, 2.7 V, -40 C).
+     - Every locked row at every corner. Every row below is run at all five corners.
+   * - 5
+     - The ballast's poly contacts were left out of the program path, and swing about
+       four times over the corners.
+     - serious
+     - The transistors' own spread was measured first. It is 1.6 times from ss, 125 C to
+       ff, -40 C, so no ballast is used and no contact is in the path.
+     - ``program_path`` and ``program`` at ss and ff. Met: 11.9 mA at ss and 21.4 mA at ff in ``program``, schematic.
+   * - 6
+     - CI time: whole-circuit runs with 200 us pulses and the sequencer's clock in ngspice
+       cost far beyond the run time-out.
+     - serious
+     - ``write_read`` uses 2 us pulses into links that blow in 1 us, with the sequencer
+       and its clock in Icarus. Thresholds bisect from one short read per step.
+     - Bench times in the README. The CI run on 8 cores takes about 76 minutes, longer than the 30 minutes aimed at. ``write_read`` alone takes 25 to 39 minutes a corner.
+   * - 7
+     - RWL lags the loads, so a bitline charged by a 200 uA load is dumped through an
+       intact link at about 0.75 mA.
+     - moderate
+     - RWL rises first; the loads turn on after it and off before it falls.
+     - ``read`` row ``read_link_current``. Met: at most 219 uA, at ff, schematic.
+   * - 8
+     - The sequencer sets the next A and DIN on the same edge as PGM, so the macro can
+       capture the old address and blow the partner link.
+     - moderate
+     - A, DIN and VFY need 20 ns of setup and hold. The sequencer sets them one clock
+       before each strobe and holds them one clock after it.
+     - ``write_read``. Met: ``write_read`` has no wrong bit at any corner, schematic.
+   * - 9
+     - A retry into a partly blown link drives only 0.9 to 3.8 mA, so a bench link that
+       changes above a set current, and a yield model that draws afresh, overstate yield.
+     - moderate
+     - One law for the bench link model: a link blows once current above i_blow has
+       flowed for t_blow in all, and a link blown to a few kohm never blows further.
+     - ``write_read`` with bit 13 left at 3 kohm (must end flagged) and bit 22 needing a
+       retry. The yield model is not built yet. Met in ``write_read`` at every corner: bit 13 ends flagged after four pulses and bit 22 passes after two. The yield model is not built yet.
+   * - 10
+     - The mismatch rows ran at typical only, though each threshold is nearest its limit
+       at another corner.
+     - moderate
+     - Normal mismatch at tt and slowp_cold, verify mismatch at ss and ff, ten samples each.
+     - Rows ``threshold_normal_mismatch`` and ``threshold_verify_mismatch``. Met: normal at most 0.53 kohm, verify within 6.66 to 10.41 kohm, schematic.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 11
+     - VCCD comes up last with PGM held high: PGM looks like a rising edge and blows a link.
+     - serious
+     - Programming is disarmed at power-up and whenever VCCD is below its valid level. It
+       arms only after VCCD is valid and PGM has been seen low.
+     - ``power_up`` with PGM following VCCD in every supply order. Met: at most 13.8 uA (slown_cold) over the 24 cases at every corner, schematic.
+   * - 12
+     - The power_up bench had no row, so a program pulse at power-up failed nothing.
+     - serious
+     - Project row ``power_up_link_current``: at most 250 uA at every corner.
+     - ``power_up``. Met: at most 13.8 uA (slown_cold) over the 24 cases at every corner, schematic.
+   * - 13
+     - A read started 2 ns after PGM falls connects the bitlines to an SL still at VDD.
+     - serious
+     - RWL is held off until PGM has been low for a recovery time longer than the row
+       driver's break-before-make and SL discharge; RD is remembered, not lost.
+     - ``tolfuse_ctrl`` block bench case with RD 2 ns after PGM. Met: the block bench reads correctly with RD 2 ns after PGM at every corner (scratch run), and the project row ``read_after_program_link_current`` holds the whole macro's link current in that read to 138 uA.
+   * - 14
+     - VFY is not captured with A and DIN, so a verify read can change mode midway.
+     - moderate
+     - VFY is captured at the rising edge of RD with A and DIN, and the sequencer drives
+       it with the same timing.
+     - ``tolfuse_ctrl`` block bench, ``write_read``. Met in the ``tolfuse_ctrl`` block bench at every corner (scratch run). VFY is held by the same latch as A and DIN.

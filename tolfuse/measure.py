@@ -1,0 +1,203 @@
+"""Bench measurements"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROWS, COLUMNS = 4, 8
+
+# Read bench order: in each row, verify with DIN 1, verify with DIN 0, then normal,
+# so that every read after the first changes every DOUT.
+READ_MODES = ("verify1", "verify0", "normal")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_table(path):
+    """{vector name: values} of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too short to hold a waveform")
+    names = lines[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: a row does not have {len(names)} columns")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): data[:, index] for index, name in enumerate(names)}
+
+
+def need(table, name, path="data"):
+    if name.lower() not in table:
+        raise MeasureError(f"{path}: no vector {name}")
+    return table[name.lower()]
+
+
+def crossings(time, values, level, direction):
+    """Times at which values cross level, rising (direction +1) or falling (-1), linearly interpolated."""
+    above = values > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def strobes(time, rd, level):
+    starts = crossings(time, rd, level, +1)
+    if len(starts) == 0:
+        raise MeasureError("RD never rises")
+    return starts
+
+
+def sample_words(time, douts, starts, level, end):
+    """The DOUT word just before each next RD rising edge (the last one at end)."""
+    words = []
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < len(starts) else end
+        at = np.searchsorted(time, stop - 2e-9) - 1
+        if at < 0 or time[at] <= start:
+            raise MeasureError(f"no sample after the read at {start * 1e9:.1f} ns")
+        words.append(sum(1 << bit for bit, dout in enumerate(douts) if dout[at] > level))
+    return words
+
+
+def access_time(time, douts, starts, level, end):
+    """Largest delay from an RD rising edge to the last DOUT crossing before the next RD edge, and its count."""
+    worst, count = 0.0, 0
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < len(starts) else end
+        for dout in douts:
+            for direction in (+1, -1):
+                times = crossings(time, dout, level, direction)
+                times = times[(times > start) & (times < stop)]
+                if len(times):
+                    worst = max(worst, times[-1] - start)
+                    count += 1
+    return worst, count
+
+
+def checkerboard(row, inverse):
+    word = sum(1 << column for column in range(COLUMNS) if (row + column + inverse) % 2)
+    return word
+
+
+def expected_reads(inverse):
+    """DOUT words of the read bench in the order it reads them."""
+    words = []
+    for row in range(ROWS):
+        pattern = checkerboard(row, inverse)
+        for mode in READ_MODES:
+            words.append(pattern ^ 0xFF if mode == "verify0" else pattern)
+    return words
+
+
+def count_errors(found, wanted):
+    if len(found) != len(wanted):
+        raise MeasureError(f"{len(found)} reads found, {len(wanted)} expected")
+    return sum(bin(a ^ b).count("1") for a, b in zip(found, wanted))
+
+
+def read_bench(folder, vccd):
+    """errors, access time (s) and peak link current (A) over both pattern runs."""
+    errors, worst, peak = 0, 0.0, 0.0
+    for inverse, name in ((0, "read_checker.dat"), (1, "read_inverse.dat")):
+        path = Path(folder) / name
+        table = load_table(path)
+        time = need(table, "time", path)
+        douts = [need(table, f"dout{bit}", path) for bit in range(COLUMNS)]
+        starts = strobes(time, need(table, "rd", path), vccd / 2)
+        errors += count_errors(sample_words(time, douts, starts, vccd / 2, time[-1]), expected_reads(inverse))
+        delay, count = access_time(time, douts, starts[1:], vccd / 2, time[-1])
+        if count == 0:
+            raise MeasureError(f"{path}: no DOUT edge to time")
+        worst = max(worst, delay)
+        links = [values for key, values in table.items() if key.endswith(".imon")]
+        if len(links) != 2 * ROWS * COLUMNS:
+            raise MeasureError(f"{path}: {len(links)} link currents, {2 * ROWS * COLUMNS} expected")
+        peak = max(peak, max(float(np.max(np.abs(values))) for values in links))
+    return errors, worst, peak
+
+
+def write_read_log(path):
+    """(pattern, {bit: (pulses, flag)}, {(row, mode): word}) of the write-read tester's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no tester log")
+    pattern, bits, reads, ended = None, {}, {}, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "pattern" and len(words) == 2 and re.fullmatch(r"[0-9a-fA-F]{8}", words[1]):
+            pattern = int(words[1], 16)
+        elif words[0] == "bit" and len(words) == 6 and words[2] == "pulses" and words[4] == "flag" and all(w.isdigit() for w in words[1::2][:1] + words[3::2]):
+            bits[int(words[1])] = (int(words[3]), int(words[5]))
+        elif words[0] == "read" and len(words) == 4 and words[2] in READ_MODES and re.fullmatch(r"[0-9a-fA-F]{2}", words[3]):
+            reads[(int(words[1]), words[2])] = int(words[3], 16)
+        elif words == ["end"]:
+            ended = True
+        else:
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
+    if pattern is None or not ended:
+        raise MeasureError(f"{path}: the tester did not finish")
+    if sorted(bits) != list(range(ROWS * COLUMNS)) or len(reads) != ROWS * len(READ_MODES):
+        raise MeasureError(f"{path}: {len(bits)} bits and {len(reads)} reads logged, 32 and 12 expected")
+    return pattern, bits, reads
+
+
+def write_read_errors(pattern, bits, reads, flagged):
+    """Wrong final bits in every read mode, plus wrong flags. Bits in flagged must end flagged and fail verify."""
+    errors = sum(1 for bit, (_, flag) in bits.items() if flag != (bit in flagged))
+    for row in range(ROWS):
+        word = (pattern >> (8 * row)) & 0xFF
+        good = sum(1 << column for column in range(COLUMNS) if 8 * row + column not in flagged)
+        wanted = {"normal": word, "verify1": word & good, "verify0": ~word & good & 0xFF}
+        errors += sum(bin(reads[(row, mode)] ^ value).count("1") for mode, value in wanted.items())
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the tolfuse benches from a run folder.")
+    parser.add_argument("bench", choices=["read", "write_read"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vccd", type=float, default=float(os.environ.get("SIGNOFF_VCCD", "0") or 0))
+    parser.add_argument("--flagged", default="13", help="bits that must end flagged, with commas")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "read":
+            if args.vccd <= 0:
+                raise MeasureError("VCCD is not set (SIGNOFF_VCCD or --vccd)")
+            print(f"measure: read bench in {args.folder}", file=sys.stderr)
+            errors, access, peak = read_bench(args.folder, args.vccd)
+            print(f"errors = {errors}")
+            print(f"t_access_ns = {access * 1e9:.3f}")
+            print(f"i_link_peak_ua = {peak * 1e6:.3f}")
+        else:
+            print(f"measure: write-read log in {args.folder}", file=sys.stderr)
+            flagged = {int(word) for word in args.flagged.split(",") if word}
+            pattern, bits, reads = write_read_log(Path(args.folder) / "write_read.txt")
+            print(f"errors = {write_read_errors(pattern, bits, reads, flagged)}")
+            print(f"pulses_total = {sum(pulses for pulses, _ in bits.values())}")
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,186 @@
+"""Array netlist with bench links"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROWS, COLUMNS = 4, 8
+LINK_DEVICE = "sky130_fd_pr__res_generic_po"
+SIDES = {"xlinka": "a", "xlinkb": "b"}
+DEFAULTS = {"ri": "150", "rb": "50k", "ib": "5m", "tb": "1u"}
+INSTANCE = re.compile(r"xr(\d+)c(\d+)$", re.I)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def link_name(row, column, side):
+    return f"r{row}c{column}{side}"
+
+
+def cards(text, path):
+    """Yield (line number, words) of each card, with continuations joined and comments dropped."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = re.split(r"\s\$\s|;", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
+            joined[-1][1].extend(line[1:].split())
+            continue
+        joined.append((number, line.split()))
+    return joined
+
+
+def subcircuits(text, path):
+    """{name: (ports, [(line number, words)])} of every .subckt in the text."""
+    found, inside = {}, None
+    for number, words in cards(text, path):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise NetlistError(f"{path}:{number}: .subckt inside .subckt {inside}")
+            if len(words) < 3:
+                raise NetlistError(f"{path}:{number}: .subckt needs a name and ports")
+            inside = words[1].lower()
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            found[inside] = (ports, [])
+        elif keyword == ".ends":
+            if not inside:
+                raise NetlistError(f"{path}:{number}: .ends without .subckt")
+            inside = None
+        elif keyword.startswith("."):
+            continue
+        elif inside is None:
+            raise NetlistError(f"{path}:{number}: element {words[0]} outside any .subckt")
+        else:
+            found[inside][1].append((number, words))
+    if inside:
+        raise NetlistError(f"{path}: .subckt {inside} has no .ends")
+    return found
+
+
+def split_element(words, path, number):
+    """(name, nodes, model or None, parameters) of one element card."""
+    name = words[0]
+    positional = [word for word in words[1:] if "=" not in word]
+    parameters = [word for word in words[1:] if "=" in word]
+    letter = name[0].lower()
+    if letter == "x":
+        if len(positional) < 2:
+            raise NetlistError(f"{path}:{number}: instance {name} has no nodes")
+        return name, positional[:-1], positional[-1], parameters
+    if letter == "m":
+        if len(positional) != 5:
+            raise NetlistError(f"{path}:{number}: MOS {name} needs four nodes and a model")
+        return name, positional[:4], positional[4], parameters
+    if letter in "rc":
+        if len(positional) < 3:
+            raise NetlistError(f"{path}:{number}: {name} needs two nodes and a value")
+        return name, positional[:2], None, positional[2:] + parameters
+    raise NetlistError(f"{path}:{number}: element {name} is of a kind this script does not place")
+
+
+def flatten(array_text, cell_text, array_path="array", cell_path="cell"):
+    """The tolfuse_array netlist, every cell flattened and every link replaced by the bench model."""
+    arrays, cells = subcircuits(array_text, array_path), subcircuits(cell_text, cell_path)
+    if "tolfuse_array" not in arrays:
+        raise NetlistError(f"{array_path}: no .subckt tolfuse_array")
+    if "tolfuse_cell" not in cells:
+        raise NetlistError(f"{cell_path}: no .subckt tolfuse_cell")
+    array_ports, instances = arrays["tolfuse_array"]
+    cell_ports, devices = cells["tolfuse_cell"]
+
+    # check the cell's links
+    sides = {}
+    for number, words in devices:
+        name, nodes, model, _ = split_element(words, cell_path, number)
+        if model and model.lower() == LINK_DEVICE:
+            side = SIDES.get(name.lower())
+            if side is None or nodes[0].upper() != "SL":
+                raise NetlistError(f"{cell_path}:{number}: cannot place link {name}: links are XLINKA and XLINKB, from SL")
+            sides[side] = name
+    if sorted(sides) != ["a", "b"]:
+        raise NetlistError(f"{cell_path}: tolfuse_cell must hold exactly the links XLINKA and XLINKB")
+
+    # expand each placed cell
+    lines, placed = [], set()
+    for number, words in instances:
+        name, nodes, model, _ = split_element(words, array_path, number)
+        if name[0].lower() != "x" or model.lower() != "tolfuse_cell":
+            raise NetlistError(f"{array_path}:{number}: {name} is not a tolfuse_cell instance")
+        match = INSTANCE.match(name)
+        if not match or int(match[1]) >= ROWS or int(match[2]) >= COLUMNS:
+            raise NetlistError(f"{array_path}:{number}: cannot place {name}: cells are named XrRcC within {ROWS} x {COLUMNS}")
+        row, column = int(match[1]), int(match[2])
+        if (row, column) in placed:
+            raise NetlistError(f"{array_path}:{number}: cell r{row}c{column} placed twice")
+        if len(nodes) != len(cell_ports):
+            raise NetlistError(f"{array_path}:{number}: {name} has {len(nodes)} nodes, tolfuse_cell has {len(cell_ports)} ports")
+        placed.add((row, column))
+        mapping = {port.lower(): node for port, node in zip(cell_ports, nodes)}
+        prefix = f"r{row}c{column}"
+        lines.append(f"* cell {prefix}")
+        for device_number, device in devices:
+            device_name, device_nodes, device_model, parameters = split_element(device, cell_path, device_number)
+            mapped = [mapping.get(node.lower(), node if node == "0" else f"{prefix}_{node}") for node in device_nodes]
+            if device_model and device_model.lower() == LINK_DEVICE:
+                link = link_name(row, column, SIDES[device_name.lower()])
+                values = " ".join(f"{key}={{{key}_{link}}}" for key in DEFAULTS)
+                lines.append(f"xlink_{link} {' '.join(mapped)} link {values}")
+            else:
+                tail = [device_model] if device_model else []
+                lines.append(" ".join([f"{device_name}_{prefix}", *mapped, *tail, *parameters]))
+    missing = [f"r{row}c{column}" for row in range(ROWS) for column in range(COLUMNS) if (row, column) not in placed]
+    if missing:
+        raise NetlistError(f"{array_path}: no cell at {', '.join(missing[:4])}")
+    return array_ports, lines
+
+
+def write(array_path, cell_path, link_path, output):
+    array_ports, lines = flatten(Path(array_path).read_text(), Path(cell_path).read_text(), array_path, cell_path)
+    link_text = Path(link_path).read_text()
+    if ".subckt link " not in link_text:
+        raise NetlistError(f"{link_path}: no .subckt link")
+    defaults = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            for side in "ab":
+                link = link_name(row, column, side)
+                defaults.append(".param " + " ".join(f"{key}_{link}={value}" for key, value in DEFAULTS.items()))
+    text = "\n".join([
+        f"* tolfuse array with bench links, generated by tolfuse/netlist.py from {array_path} and {cell_path}; do not edit",
+        "", "* link model", *[line for line in link_text.splitlines() if line.strip() and not line.startswith("* tolfuse")],
+        "", "* link defaults, all intact; benches override them with later .param lines", *defaults,
+        "", ".subckt tolfuse_array " + " ".join(array_ports), *lines, ".ends tolfuse_array", ""])
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    spare = output.with_suffix(".partial")
+    spare.write_text(text)
+    spare.replace(output)
+    return len(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the tolfuse array netlist with bench link models.")
+    parser.add_argument("--array", default="cells/tolfuse_array.spice")
+    parser.add_argument("--cell", default="cells/tolfuse_cell.spice")
+    parser.add_argument("--link", default="benches/models/link.spice")
+    parser.add_argument("--output", default="build/netlist/tolfuse_array.spice")
+    args = parser.parse_args(argv)
+    print(f"netlist: reading {args.array} and {args.cell}")
+    try:
+        count = write(args.array, args.cell, args.link, args.output)
+    except (NetlistError, OSError) as error:
+        print(f"netlist: error: {error}", file=sys.stderr)
+        return 1
+    print(f"netlist: wrote {args.output} ({count} lines in the array)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
