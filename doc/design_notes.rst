@@ -151,3 +151,20 @@ CI time of the write-read bench
    corner in the CI run), which its reads can afford because every one of them compares
    signals more than 150 mV apart. The slow ramps of ``power_up`` were shortened from 5 us
    to 2 us, still four times the power-on reset.
+
+CI over its time with the default solver
+   The first clean-clone CI run took 76 minutes on 8 cores against the 30 minutes aimed
+   at. Scratch runs at tt showed where the time goes: in the first 8 us of ``write_read``
+   the matrix factorisation took 23 s of 60 s, and each timepoint needs four to five
+   Newton iterations. Quiet stretches are held to the 9 ns step that the tester's time
+   unit allows, but they cost less than the reads, which take about 300 timepoints each.
+   With ngspice's KLU solver (``klu`` in the ``[spice]`` options) the same 8 us took 28 s
+   with the same timepoints and iterations, and the first half of ``read`` 67 s against
+   112 s. In scratch runs of every bench at tt, KLU gave the figures of the first CI run
+   (``read``, ``normal_threshold`` with its ten mismatch samples, ``verify_threshold``,
+   ``program``'s read after a pulse, ``supply``, ``power_up`` and ``write_read``), and the
+   same DOUT after the first read. Other settings were tried on the first half of ``read`` and not kept: an
+   absolute current tolerance of 100 pA and a voltage tolerance of 10 uV cut the iterations
+   by 2 to 4 %, and gear integration needed 60 % more. A 100 fC charge tolerance in
+   ``power_up`` saved 7 % and halved its figure (6.97 to 3.59 uA at tt), so that bench
+   keeps 1 fC.
