@@ -42,8 +42,7 @@ Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
 
-.param r_test=1k
-.param ri_r3c7a={r_test} ri_r3c7b=200
+.param ri_r3c7a=1k ri_r3c7b=200
 .param ri_r3c0a=150 ri_r3c0b=20k
 .param ri_r3c1a=20k ri_r3c1b=150
 .param ri_r3c2a=150 ri_r3c2b=20k
@@ -57,19 +56,21 @@ Cdout7 dout7 0 20f
 .control
 save v(dout7) v(vccd)
 * Bisect in log steps from 0.2 to 4 kohm until within 2 %. A threshold outside the
-* range ends within 2 % of the end it lies beyond.
+* range ends within 2 % of the end it lies beyond. The link under test is set with
+* alter on its Vset source (1 V per kohm), so the netlist is parsed once.
 * vectors made before the first run stay in the const plot across runs
 let low = 200
 let high = 4000
 let middle = 0
+let middle_k = 0
 let last = 0
 let steps = 0
 let r_kohm = 0
 while (high / low gt 1.02) & (steps lt 12)
   let middle = sqrt(low * high)
   let steps = steps + 1
-  alterparam r_test = $&middle
-  reset
+  let middle_k = middle / 1000
+  alter v.xdut.xarray.xlink_r3c7a.vset dc = $&middle_k
   run
   let last = length(v(dout7)) - 1
   if v(dout7)[last] gt v(vccd)[last] / 2

@@ -2,7 +2,8 @@
 .include ../cells/tolfuse.spice
 
 * Each supply ramps in ramp seconds from its own start time. A, DIN and, where
-* pgm_high is 1, PGM follow VCCD as a tester's outputs would. RD stays low.
+* pgm_high is 1, PGM follow VCCD as a tester's outputs would. RD stays low. The
+* control block below sets the start times, the ramp and PGM of each case.
 .param ramp=100n t_vdd=50n t_v2v=200n t_vccd=350n pgm_high=0
 Vvdd vdd_source 0 pwl(0 0 {t_vdd} 0 {t_vdd + ramp} {vdd})
 Rvdd vdd_source vdd 1
@@ -52,7 +53,17 @@ foreach node $links
   save v($node)
 end
 
-* start slots of VDD, V2V and VCCD for the six orders
+* the supply levels of this corner, from the sources' own PWL lists
+let pw_vdd = @vvdd[pwl]
+let pw_v2v = @vv2v[pwl]
+let pw_vccd = @vvccd[pwl]
+let level_vdd = pw_vdd[5]
+let level_v2v = pw_v2v[5]
+let level_vccd = pw_vccd[5]
+let level_pgm = 0
+
+* start slots of VDD, V2V and VCCD for the six orders. The sources are changed with
+* alter between runs, so the netlist is parsed once.
 compose slot_vdd values 0 0 1 1 2 2
 compose slot_v2v values 1 2 0 2 0 1
 compose slot_vccd values 2 1 2 0 1 0
@@ -65,14 +76,19 @@ foreach ramp 100e-9 2e-6
       let start_vdd = 50e-9 + slot_vdd[order] * 1.5 * $ramp
       let start_v2v = 50e-9 + slot_v2v[order] * 1.5 * $ramp
       let start_vccd = 50e-9 + slot_vccd[order] * 1.5 * $ramp
+      let end_vdd = start_vdd + $ramp
+      let end_v2v = start_v2v + $ramp
+      let end_vccd = start_vccd + $ramp
+      let level_pgm = $pgm * level_vccd
       let stop = 50e-9 + 4.5 * $ramp + 1e-6
       let step = $ramp / 50
-      alterparam ramp = $ramp
-      alterparam pgm_high = $pgm
-      alterparam t_vdd = $&start_vdd
-      alterparam t_v2v = $&start_v2v
-      alterparam t_vccd = $&start_vccd
-      reset
+      alter @vvdd[pwl] = [ 0 0 $&start_vdd 0 $&end_vdd $&level_vdd ]
+      alter @vv2v[pwl] = [ 0 0 $&start_v2v 0 $&end_v2v $&level_v2v ]
+      alter @vvccd[pwl] = [ 0 0 $&start_vccd 0 $&end_vccd $&level_vccd ]
+      alter @vpgm[pwl] = [ 0 0 $&start_vccd 0 $&end_vccd $&level_pgm ]
+      alter @va0[pwl] = [ 0 0 $&start_vccd 0 $&end_vccd $&level_vccd ]
+      alter @va2[pwl] = [ 0 0 $&start_vccd 0 $&end_vccd $&level_vccd ]
+      alter @vdin[pwl] = [ 0 0 $&start_vccd 0 $&end_vccd $&level_vccd ]
       tran 1n $&stop 0 $&step
       foreach node $links
         let link_peak = vecmax(abs(v($node)))

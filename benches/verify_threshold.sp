@@ -44,15 +44,14 @@ Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
 
-.param r_test=8k rest_blown=0
-.param ri_r2c4a={r_test} ri_r2c4b=200
-.param ri_r2c0a={rest_blown ? 50k : 150} ri_r2c0b={rest_blown ? 200 : 150}
-.param ri_r2c1a={rest_blown ? 50k : 150} ri_r2c1b={rest_blown ? 200 : 150}
-.param ri_r2c2a={rest_blown ? 50k : 150} ri_r2c2b={rest_blown ? 200 : 150}
-.param ri_r2c3a={rest_blown ? 50k : 150} ri_r2c3b={rest_blown ? 200 : 150}
-.param ri_r2c5a={rest_blown ? 50k : 150} ri_r2c5b={rest_blown ? 200 : 150}
-.param ri_r2c6a={rest_blown ? 50k : 150} ri_r2c6b={rest_blown ? 200 : 150}
-.param ri_r2c7a={rest_blown ? 50k : 150} ri_r2c7b={rest_blown ? 200 : 150}
+.param ri_r2c4a=8k ri_r2c4b=200
+.param ri_r2c0a=150 ri_r2c0b=150
+.param ri_r2c1a=150 ri_r2c1b=150
+.param ri_r2c2a=150 ri_r2c2b=150
+.param ri_r2c3a=150 ri_r2c3b=150
+.param ri_r2c5a=150 ri_r2c5b=150
+.param ri_r2c6a=150 ri_r2c6b=150
+.param ri_r2c7a=150 ri_r2c7b=150
 
 .tran 0.5n 920n 0 10n
 
@@ -64,21 +63,39 @@ save v(dout4) v(vccd)
 let low = 0
 let high = 0
 let middle = 0
+let middle_k = 0
 let last = 0
 let steps = 0
 let r_kohm = 0
 let r_intact_kohm = 0
 let r_blown_kohm = 0
+* The other cells of the row are set with alter on their links' Vset sources (1 V per
+* kohm), and so is the link under test, so the netlist is parsed once.
 foreach case 0 1
-  alterparam rest_blown = $case
+  if $case = 1
+    alter v.xdut.xarray.xlink_r2c0a.vset dc = 50
+    alter v.xdut.xarray.xlink_r2c0b.vset dc = 0.2
+    alter v.xdut.xarray.xlink_r2c1a.vset dc = 50
+    alter v.xdut.xarray.xlink_r2c1b.vset dc = 0.2
+    alter v.xdut.xarray.xlink_r2c2a.vset dc = 50
+    alter v.xdut.xarray.xlink_r2c2b.vset dc = 0.2
+    alter v.xdut.xarray.xlink_r2c3a.vset dc = 50
+    alter v.xdut.xarray.xlink_r2c3b.vset dc = 0.2
+    alter v.xdut.xarray.xlink_r2c5a.vset dc = 50
+    alter v.xdut.xarray.xlink_r2c5b.vset dc = 0.2
+    alter v.xdut.xarray.xlink_r2c6a.vset dc = 50
+    alter v.xdut.xarray.xlink_r2c6b.vset dc = 0.2
+    alter v.xdut.xarray.xlink_r2c7a.vset dc = 50
+    alter v.xdut.xarray.xlink_r2c7b.vset dc = 0.2
+  end
   let low = 2500
   let high = 30000
   let steps = 0
   while (high / low gt 1.02) & (steps lt 12)
     let middle = sqrt(low * high)
     let steps = steps + 1
-    alterparam r_test = $&middle
-    reset
+    let middle_k = middle / 1000
+    alter v.xdut.xarray.xlink_r2c4a.vset dc = $&middle_k
     run
     let last = length(v(dout4)) - 1
     if v(dout4)[last] gt v(vccd)[last] / 2

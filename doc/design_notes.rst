@@ -168,3 +168,26 @@ CI over its time with the default solver
    by 2 to 4 %, and gear integration needed 60 % more. A 100 fC charge tolerance in
    ``power_up`` saved 7 % and halved its figure (6.97 to 3.59 uA at tt), so that bench
    keeps 1 fC.
+
+Netlist parsed again at every bisection step
+   The KLU run of CI was still on course for about 50 minutes: a ``verify_threshold`` run
+   took 5 to 6 minutes under a full machine. The threshold benches changed the link under
+   test with ``alterparam`` and ``reset``, and ``power_up`` changed its supply timing the
+   same way, and each reset parses the whole netlist again. Parsing the macro with the
+   kit's models takes about 11 s (10 s of it expanding subcircuits and parameters), as much
+   as the transient of one read. The link model now takes its intact value from a
+   source, Vset, at 1 V per kohm, which ``alter`` changes between runs; ``power_up`` alters
+   its sources' PWL lists. The figures at tt did not move (normal 0.201 kohm, verify
+   8.25 kohm both cases, power-up 6.97 uA, program 13.79 and 18.67 mA, scratch runs of each
+   bench). A ``verify_threshold`` run at tt took 316 s in the KLU CI run, eight runs at a
+   time, and 157 s after the change in a scratch run, four at a time; ``power_up`` took
+   220 s in that scratch run.
+
+Link model that stalled Newton's method
+   The first link model with Vset compared the link voltage with ib times the voltage of
+   Vset in the blow condition. With that comparison the first 300 ns of a threshold run
+   took 93,600 Newton iterations for 2,500 timepoints (37 a timepoint) against 730 for
+   134 with the fixed value. The blow condition now reads the link current through a
+   0 V source, Vmon, which also feeds the current monitor through a linear CCVS, and the
+   iterations are back to 728 for 134 timepoints.
+

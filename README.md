@@ -88,7 +88,7 @@ A, DIN and VFY are captured at the rising edge of RD or PGM and need 20 ns of se
 
 Every bench is a plain ngspice deck in `benches/` on the whole macro, schematic netlists with the top level's estimated wire loads, and is run by `signoff` at the corners of its rows. Supplies ramp up at the start of each run, and the first read or program pulse comes at 800 ns, after the control logic's power-on reset. Inputs are driven at VCCD levels through 200 ohm with 1 ns edges, V2V through 50 ohm, and every DOUT drives 20 fF.
 
-In simulation every link of the array is the bench model in `benches/models/link.spice`, placed by `tolfuse/netlist.py` when it writes `build/netlist/tolfuse_array.spice`. A link keeps its intact value `ri` until a current above `ib` has flowed through it for `tb` in all, then it takes its blown value `rb`. A pulse below `ib` leaves the link as it is, so a link blown only to a few kohm never blows further. The defaults are 150 ohm, 50 kohm, 5 mA and 1 us, and a bench sets any link's values with `.param` lines named by position (`ri_r2c6b` is the BLB-side link of row 2, column 6).
+In simulation every link of the array is the bench model in `benches/models/link.spice`, placed by `tolfuse/netlist.py` when it writes `build/netlist/tolfuse_array.spice`. A link keeps its intact value `ri` until a current above `ib` has flowed through it for `tb` in all, then it takes its blown value `rb`. A pulse below `ib` leaves the link as it is, so a link blown only to a few kohm never blows further. The defaults are 150 ohm, 50 kohm, 5 mA and 1 us, and a bench sets any link's values with `.param` lines named by position (`ri_r2c6b` is the BLB-side link of row 2, column 6). The intact value is also the voltage of the link's source `Vset`, 1 V per kohm, so the threshold benches change it with `alter` between runs (`alter v.xdut.xarray.xlink_r2c4a.vset dc = 8.2`) and parse the netlist only once.
 
 | Bench | Figures | What it does | CPU at tt |
 |---|---|---|---|
