@@ -55,19 +55,21 @@ Cdout7 dout7 0 20f
 
 .control
 save v(dout7) v(vccd)
-* Bisect in log steps from 0.2 to 4 kohm until within 2 %. A threshold outside the
-* range ends within 2 % of the end it lies beyond. The link under test is set with
-* alter on its Vset source (1 V per kohm), so the netlist is parsed once.
+* Bisect in log steps from 0.2 to 2.5 kohm until within 2 %. The first read is 2 % above
+* the 200 ohm partner: a bit that already reads blown there ends at once, at 0.20 kohm,
+* and any other starts the bisection from that read. A threshold outside the range ends
+* within 2 % of the end it lies beyond, so one above the 2 kohm limit still fails it.
+* The link under test is set with alter on its Vset source (1 V per kohm), so the
+* netlist is parsed once.
 * vectors made before the first run stay in the const plot across runs
 let low = 200
-let high = 4000
-let middle = 0
+let high = 2500
+let middle = low * 1.02
 let middle_k = 0
 let last = 0
 let steps = 0
 let r_kohm = 0
 while (high / low gt 1.02) & (steps lt 12)
-  let middle = sqrt(low * high)
   let steps = steps + 1
   let middle_k = middle / 1000
   alter v.xdut.xarray.xlink_r3c7a.vset dc = $&middle_k
@@ -78,6 +80,7 @@ while (high / low gt 1.02) & (steps lt 12)
   else
     let low = middle
   end
+  let middle = sqrt(low * high)
 end
 let r_kohm = sqrt(low * high) / 1000
 print steps

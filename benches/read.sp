@@ -92,8 +92,72 @@ save $vectors
 * run the checkerboard, then its inverse
 run
 wrdata read_checker.dat $vectors
-alterparam inverse=1
-reset
+* the inverse, set with alter on every link's Vset source (1 V per kohm) so that the
+* netlist is parsed once: the values of the .param lines above with inverse=1
+alter v.xdut.xarray.xlink_r0c0a.vset dc = 20
+alter v.xdut.xarray.xlink_r0c0b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r0c1a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r0c1b.vset dc = 20
+alter v.xdut.xarray.xlink_r0c2a.vset dc = 20
+alter v.xdut.xarray.xlink_r0c2b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r0c3a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r0c3b.vset dc = 20
+alter v.xdut.xarray.xlink_r0c4a.vset dc = 20
+alter v.xdut.xarray.xlink_r0c4b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r0c5a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r0c5b.vset dc = 20
+alter v.xdut.xarray.xlink_r0c6a.vset dc = 20
+alter v.xdut.xarray.xlink_r0c6b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r0c7a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r0c7b.vset dc = 20
+alter v.xdut.xarray.xlink_r1c0a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r1c0b.vset dc = 20
+alter v.xdut.xarray.xlink_r1c1a.vset dc = 20
+alter v.xdut.xarray.xlink_r1c1b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r1c2a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r1c2b.vset dc = 20
+alter v.xdut.xarray.xlink_r1c3a.vset dc = 20
+alter v.xdut.xarray.xlink_r1c3b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r1c4a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r1c4b.vset dc = 20
+alter v.xdut.xarray.xlink_r1c5a.vset dc = 20
+alter v.xdut.xarray.xlink_r1c5b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r1c6a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r1c6b.vset dc = 20
+alter v.xdut.xarray.xlink_r1c7a.vset dc = 20
+alter v.xdut.xarray.xlink_r1c7b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r2c0a.vset dc = 20
+alter v.xdut.xarray.xlink_r2c0b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r2c1a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r2c1b.vset dc = 20
+alter v.xdut.xarray.xlink_r2c2a.vset dc = 20
+alter v.xdut.xarray.xlink_r2c2b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r2c3a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r2c3b.vset dc = 20
+alter v.xdut.xarray.xlink_r2c4a.vset dc = 20
+alter v.xdut.xarray.xlink_r2c4b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r2c5a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r2c5b.vset dc = 20
+alter v.xdut.xarray.xlink_r2c6a.vset dc = 20
+alter v.xdut.xarray.xlink_r2c6b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r2c7a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r2c7b.vset dc = 20
+alter v.xdut.xarray.xlink_r3c0a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r3c0b.vset dc = 20
+alter v.xdut.xarray.xlink_r3c1a.vset dc = 20
+alter v.xdut.xarray.xlink_r3c1b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r3c2a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r3c2b.vset dc = 20
+alter v.xdut.xarray.xlink_r3c3a.vset dc = 20
+alter v.xdut.xarray.xlink_r3c3b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r3c4a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r3c4b.vset dc = 20
+alter v.xdut.xarray.xlink_r3c5a.vset dc = 20
+alter v.xdut.xarray.xlink_r3c5b.vset dc = 0.2
+alter v.xdut.xarray.xlink_r3c6a.vset dc = 0.12
+alter v.xdut.xarray.xlink_r3c6b.vset dc = 20
+alter v.xdut.xarray.xlink_r3c7a.vset dc = 20
+alter v.xdut.xarray.xlink_r3c7b.vset dc = 0.2
 run
 wrdata read_inverse.dat $vectors
 .endc

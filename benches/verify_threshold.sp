@@ -57,8 +57,10 @@ Cdout7 dout7 0 20f
 
 .control
 save v(dout4) v(vccd)
-* Bisect in log steps from 2.5 to 30 kohm until within 2 %, for both cases. A threshold
-* outside the range ends within 2 % of the end it lies beyond.
+* Bisect in log steps from 2.5 to 30 kohm until within 2 %, first with the rest of the row
+* intact. With the rest blown the search starts within 10 % of the first result, as the
+* two differ by little, and goes back to the whole range if the threshold is not there.
+* A threshold outside the whole range ends within 2 % of the end it lies beyond.
 * vectors made before the first run stay in the const plot across runs
 let low = 0
 let high = 0
@@ -69,6 +71,8 @@ let steps = 0
 let r_kohm = 0
 let r_intact_kohm = 0
 let r_blown_kohm = 0
+let start_low = 0
+let start_high = 0
 * The other cells of the row are set with alter on their links' Vset sources (1 V per
 * kohm), and so is the link under test, so the netlist is parsed once.
 foreach case 0 1
@@ -90,8 +94,14 @@ foreach case 0 1
   end
   let low = 2500
   let high = 30000
+  if $case = 1
+    let low = r_intact_kohm * 1000 / 1.1
+    let high = r_intact_kohm * 1000 * 1.1
+  end
+  let start_low = low
+  let start_high = high
   let steps = 0
-  while (high / low gt 1.02) & (steps lt 12)
+  while (high / low gt 1.02) & (steps lt 20)
     let middle = sqrt(low * high)
     let steps = steps + 1
     let middle_k = middle / 1000
@@ -102,6 +112,13 @@ foreach case 0 1
       let high = middle
     else
       let low = middle
+    end
+    * a bracket that never moved one of its ends held no threshold: search the whole range
+    if (high / low le 1.02) & ((low eq start_low) | (high eq start_high)) & (start_low gt 2500)
+      let low = 2500
+      let high = 30000
+      let start_low = low
+      let start_high = high
     end
   end
   let r_kohm = sqrt(low * high) / 1000

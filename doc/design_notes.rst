@@ -191,3 +191,23 @@ Link model that stalled Newton's method
    0 V source, Vmon, which also feeds the current monitor through a linear CCVS, and the
    iterations are back to 728 for 134 timepoints.
 
+Fewer reads in the threshold searches
+   The alter-based CI run took 1845 s on 8 cores, 216 CPU-minutes, still over the 30
+   minutes aimed at. Eleven of the 25 ``normal_threshold`` runs ended at the bottom of the
+   range (0.20 kohm) after eight reads. The bench now reads first at 2 % above the 200 ohm
+   partner, which ends such a run after one read, and bisects 0.2 to 2.5 kohm in place of
+   0.2 to 4 kohm (a threshold above 2.5 kohm still ends near 2.5 kohm and fails the 2 kohm
+   limit). ``verify_threshold`` searches the case with the rest of the row blown within
+   10 % of the first case's result, which the two cases differed by at most 2 % in that
+   run, and goes back to the whole range when the threshold is not inside.
+
+Verify reads near the threshold that do not decide monotonically
+   With the narrower search, the ff case with the rest of the row blown gave 6.75 kohm
+   against 6.93 kohm from the whole-range search. Single reads at ff with the rest blown
+   (scratch run of the bench's deck) gave 1 at 6.794 kohm and 6.90 kohm but 0 at 6.78,
+   6.80 and 6.86 kohm, each repeatable. Within about 2 % of the threshold the latch's
+   decision follows the simulator's step sequence rather than the link value: a 1 % change
+   of the link moves the bitline by about 3 mV, while the 1 fC charge tolerance on a 200 fF
+   hold capacitor is 5 mV. A threshold from either search is therefore good to about
+   3 %, not 2 %, and the rows' margins (6.66 kohm against 5 kohm at worst) are far wider.
+

@@ -93,8 +93,8 @@ In simulation every link of the array is the bench model in `benches/models/link
 | Bench | Figures | What it does | CPU at tt |
 |---|---|---|---|
 | `read` | errors, t_access_ns, i_link_peak_ua | Checkerboard and inverse as link values, every row read in verify with DIN 1, verify with DIN 0 and normal; `tolfuse/measure.py` decodes DOUT and times every DOUT edge | 6.5 min |
-| `normal_threshold` | r_kohm | Bisects the BL link of row 3, column 7 against a 200 ohm partner, 0.2 to 4 kohm in log steps to 2 % | 2.7 min |
-| `verify_threshold` | r_kohm (both cases), r_intact_kohm, r_blown_kohm | Bisects the BL link of row 2, column 4 in a verify read with DIN 1, 2.5 to 30 kohm to 2 %, with the other seven cells of the row all intact and all blown | 4.1 min |
+| `normal_threshold` | r_kohm | Reads the BL link of row 3, column 7 at 2 % above its 200 ohm partner, then bisects 0.2 to 2.5 kohm in log steps to 2 % | 2.7 min |
+| `verify_threshold` | r_kohm (both cases), r_intact_kohm, r_blown_kohm | Bisects the BL link of row 2, column 4 in a verify read with DIN 1, 2.5 to 30 kohm to 2 % with the other seven cells of the row all intact, then within 10 % of that result (the whole range if the threshold is not there) with them all blown | 4.1 min |
 | `program` | i_200_ma, i_120_ma, i_link_after_program_ua | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls | 0.9 min |
 | `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles | 1.2 min |
 | `power_up` | i_link_peak_ua | Every order of VDD, V2V and VCCD, ramps of 100 ns and 2 us, PGM low and following VCCD: 24 runs | 7.2 min |
