@@ -208,6 +208,9 @@ Verify reads near the threshold that do not decide monotonically
    6.80 and 6.86 kohm, each repeatable. Within about 2 % of the threshold the latch's
    decision follows the simulator's step sequence rather than the link value: a 1 % change
    of the link moves the bitline by about 3 mV, while the 1 fC charge tolerance on a 200 fF
-   hold capacitor is 5 mV. A threshold from either search is therefore good to about
-   3 %, not 2 %, and the rows' margins (6.66 kohm against 5 kohm at worst) are far wider.
+   hold capacitor is 5 mV. A threshold from either search is therefore good to a few
+   percent, not 2 %: over the three CI runs of the same day, which differed in the link
+   model's structure and in the search, the case with the rest blown gave 7.78, 7.94 and
+   8.18 kohm at slowp_cold. The rows' margins (6.66 kohm against 5 kohm at worst) are far
+   wider.
 

@@ -25,7 +25,7 @@ Plan review
      - The sense amplifier's input switches connect BL, BLB or REF only while the bitlines
        develop, and open before SAE.
      - ``verify_threshold`` with the other seven columns all intact and all blown, and
-       the row ``threshold_verify_mismatch``. Met: 6.8 to 9.8 kohm over the corners with both cases, schematic.
+       the row ``threshold_verify_mismatch``. Met: 6.75 to 9.88 kohm over the corners with both cases, schematic.
    * - 2
      - In verify the loads of all 16 links return through the selected SL while the
        reference returns to VSS, so the threshold falls by up to 16 times the SL
@@ -33,7 +33,7 @@ Plan review
      - serious
      - Only the DIN-side weak loads are on in verify, and the reference returns through
        the selected row's SL (return switch in ``tolfuse_rowdrv``). SL wire at most 5 ohm.
-     - ``verify_threshold``, both cases of the rest of the row. Met: the two cases differ by at most 0.16 kohm at any corner, schematic.
+     - ``verify_threshold``, both cases of the rest of the row. Met: the two cases differ by at most 0.24 kohm (slowp_cold) at any corner, schematic; reads within a few percent of the threshold do not decide monotonically (design notes), so part of that difference is the search's.
    * - 3
      - VDD up while V2V is absent: the level shifters wake at random and a link carries
        9 to 25 mA for as long as V2V stays away.
@@ -60,13 +60,13 @@ Plan review
      - serious
      - ``write_read`` uses 2 us pulses into links that blow in 1 us, with the sequencer
        and its clock in Icarus. Thresholds bisect from one short read per step.
-     - Bench times in the README. The CI run on 8 cores takes about 76 minutes, longer than the 30 minutes aimed at. ``write_read`` alone takes 25 to 39 minutes a corner.
+     - Bench times in the README. The CI run on 8 cores took 29 minutes (1725 s), within the 30 minutes aimed at, after the KLU solver and one netlist parse a run (design notes). Open: the benches take 186 CPU-minutes against the 100 budgeted, and ``write_read`` 11 to 14 minutes a corner against 6, so CI on 2 cores would take about 100 minutes (estimate, not run).
    * - 7
      - RWL lags the loads, so a bitline charged by a 200 uA load is dumped through an
        intact link at about 0.75 mA.
      - moderate
      - RWL rises first; the loads turn on after it and off before it falls.
-     - ``read`` row ``read_link_current``. Met: at most 219 uA, at ff, schematic.
+     - ``read`` row ``read_link_current``. Met: at most 217 uA, at ff, schematic.
    * - 8
      - The sequencer sets the next A and DIN on the same edge as PGM, so the macro can
        capture the old address and blow the partner link.
@@ -87,7 +87,7 @@ Plan review
        at another corner.
      - moderate
      - Normal mismatch at tt and slowp_cold, verify mismatch at ss and ff, ten samples each.
-     - Rows ``threshold_normal_mismatch`` and ``threshold_verify_mismatch``. Met: normal at most 0.53 kohm, verify within 6.66 to 10.41 kohm, schematic.
+     - Rows ``threshold_normal_mismatch`` and ``threshold_verify_mismatch``. Met: normal at most 0.54 kohm, verify within 6.66 to 10.48 kohm, schematic.
 
 Second review
 -------------

@@ -30,19 +30,19 @@ Every figure below comes from the schematic netlists of the whole macro, with th
 |---|---|---|---|---|---|---|
 | Pattern programmed and read back (write_read, wrong bits and flags) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Read errors, checkerboard and inverse, normal and verify | 0 | 0 | 0 | 0 | 0 | 0 |
-| Access time, RD to DOUT | at most 100 ns | 31.2 ns | 43.6 ns | 22.3 ns | 35.1 ns | 42.4 ns |
-| Peak intact-link current in a read | at most 250 uA | 121 uA | 67 uA | 219 uA | 95 uA | 120 uA |
-| Normal-read threshold against 200 ohm | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.21 | 0.22 |
-| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.35 | | | | 0.20 to 0.53 |
-| Verify threshold, rest of row intact / blown | 5 to 15 kohm | 8.25 / 8.25 | 9.83 / 9.83 | 6.79 / 6.93 | 7.94 / 8.09 | 7.94 / 7.78 |
-| Verify threshold, 10 mismatch samples | 5 to 15 kohm | | 9.64 to 10.41 | 6.66 to 7.06 | | |
+| Access time, RD to DOUT | at most 100 ns | 31.2 ns | 43.6 ns | 22.2 ns | 35.1 ns | 42.4 ns |
+| Peak intact-link current in a read | at most 250 uA | 121 uA | 67 uA | 217 uA | 95 uA | 121 uA |
+| Normal-read threshold against 200 ohm | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.20 | 0.22 |
+| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.35 | | | | 0.20 to 0.54 |
+| Verify threshold, rest of row intact / blown | 5 to 15 kohm | 8.25 / 8.30 | 9.83 / 9.88 | 6.79 / 6.75 | 7.94 / 7.89 | 7.94 / 8.18 |
+| Verify threshold, 10 mismatch samples, both cases | 5 to 15 kohm | | 9.58 to 10.48 | 6.66 to 7.11 | | |
 | Program current into 200 ohm at 4.75 V | at least 10 mA | | 11.9 mA | | | |
 | Program current into 120 ohm at 5.25 V | at most 25 mA | | | 21.4 mA | | |
 | Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.18 mA | | | | |
 | Peak link current, every supply order (project row) | at most 250 uA | 7.0 uA | 4.2 uA | 11.8 uA | 13.8 uA | 6.2 uA |
 | Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 90 uA | 60 uA | 138 uA | 74 uA | 47 uA |
 
-The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 19 % (ss). The planted fault `tests/faults/load_on_vdd.patch` (the bitline loads fed from VDD) fails `read_link_current` as it must. The run ended `SIGNOFF OPEN`: every failing item stands in `signoff/pending`. The model's agreement with the transistors and the sequencer's rows are not built yet and stand in `signoff/pending`, with the drawn array and the other open parts.
+The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 19.8 % (ss). The planted fault `tests/faults/load_on_vdd.patch` (the bitline loads fed from VDD) fails `read_link_current` as it must. The run ended `SIGNOFF OPEN`: every failing item stands in `signoff/pending`. The model's agreement with the transistors and the sequencer's rows are not built yet and stand in `signoff/pending`, with the drawn array and the other open parts.
 
 ## Use
 
@@ -92,16 +92,16 @@ In simulation every link of the array is the bench model in `benches/models/link
 
 | Bench | Figures | What it does | CPU at tt |
 |---|---|---|---|
-| `read` | errors, t_access_ns, i_link_peak_ua | Checkerboard and inverse as link values, every row read in verify with DIN 1, verify with DIN 0 and normal; `tolfuse/measure.py` decodes DOUT and times every DOUT edge | 6.5 min |
-| `normal_threshold` | r_kohm | Reads the BL link of row 3, column 7 at 2 % above its 200 ohm partner, then bisects 0.2 to 2.5 kohm in log steps to 2 % | 2.7 min |
-| `verify_threshold` | r_kohm (both cases), r_intact_kohm, r_blown_kohm | Bisects the BL link of row 2, column 4 in a verify read with DIN 1, 2.5 to 30 kohm to 2 % with the other seven cells of the row all intact, then within 10 % of that result (the whole range if the threshold is not there) with them all blown | 4.1 min |
-| `program` | i_200_ma, i_120_ma, i_link_after_program_ua | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls | 0.9 min |
-| `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles | 1.2 min |
-| `power_up` | i_link_peak_ua | Every order of VDD, V2V and VCCD, ramps of 100 ns and 2 us, PGM low and following VCCD: 24 runs | 7.2 min |
-| `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads every row back at the read supply. Bit 13 blows only to 3 kohm and must end flagged; bit 22 needs a retry | 25 min |
+| `read` | errors, t_access_ns, i_link_peak_ua | Checkerboard and inverse as link values, every row read in verify with DIN 1, verify with DIN 0 and normal; `tolfuse/measure.py` decodes DOUT and times every DOUT edge | 2.7 min |
+| `normal_threshold` | r_kohm | Reads the BL link of row 3, column 7 at 2 % above its 200 ohm partner, then bisects 0.2 to 2.5 kohm in log steps to 2 % | 0.2 min (one read) |
+| `verify_threshold` | r_kohm (both cases), r_intact_kohm, r_blown_kohm | Bisects the BL link of row 2, column 4 in a verify read with DIN 1, 2.5 to 30 kohm to 2 % with the other seven cells of the row all intact, then within 10 % of that result (the whole range if the threshold is not there) with them all blown | 2.1 min |
+| `program` | i_200_ma, i_120_ma, i_link_after_program_ua | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls | 0.5 min |
+| `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles | 0.8 min |
+| `power_up` | i_link_peak_ua | Every order of VDD, V2V and VCCD, ramps of 100 ns and 2 us, PGM low and following VCCD: 24 runs | 4.4 min |
+| `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads every row back at the read supply. Bit 13 blows only to 3 kohm and must end flagged; bit 22 needs a retry | 13.7 min |
 | `program_path` | i_ma, r_path_ohm | Row driver, PD driver and array without the control logic, settled program current (run by hand) | 0.3 min |
 
-CPU times are the wall times of single-threaded ngspice runs in the CI run above, which ran eight at a time on 8 cores. The whole CI run took 76 minutes, over the 30 minutes aimed at, mostly because `write_read` takes 25 to 39 minutes a corner. The `write_read` bench runs at a 100 fC charge tolerance and every other bench at 1 fC (see `doc/design_notes.rst`).
+CPU times are the wall times of single-threaded ngspice runs at tt in the CI run above, which ran eight at a time on 8 cores; `program_path` is from a scratch run. The whole CI run took 1725 s (29 minutes) on 8 cores, within the 30 minutes aimed at, with 186 CPU-minutes of bench runs and the planted fault's reruns of `read` after them. That is about twice the 100 CPU-minutes that the plan budgets, and `write_read` alone takes 11 to 14 minutes a corner against its budget of 6; on 2 cores CI would take about 100 minutes (an estimate, not run). Every bench runs with ngspice's KLU solver, and the threshold, read and power-up benches change links and sources with `alter` so that each run parses the netlist once. The `write_read` bench runs at a 100 fC charge tolerance and every other bench at 1 fC (see `doc/design_notes.rst`).
 
 ## Files
 
