@@ -44,39 +44,39 @@ Cdout7 dout7 0 20f
 
 * Checkerboard: bit (r, c) is 1 where r + c is odd, so its BL-side link (a) is
 * blown. Intact links are 120 ohm on the BL side and 200 ohm on the BLB side.
-.param inverse=0 blown=20k
-.param ri_r0c0a={(inverse ? 1 : 0) ? blown : 120} ri_r0c0b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r0c1a={(inverse ? 0 : 1) ? blown : 120} ri_r0c1b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r0c2a={(inverse ? 1 : 0) ? blown : 120} ri_r0c2b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r0c3a={(inverse ? 0 : 1) ? blown : 120} ri_r0c3b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r0c4a={(inverse ? 1 : 0) ? blown : 120} ri_r0c4b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r0c5a={(inverse ? 0 : 1) ? blown : 120} ri_r0c5b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r0c6a={(inverse ? 1 : 0) ? blown : 120} ri_r0c6b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r0c7a={(inverse ? 0 : 1) ? blown : 120} ri_r0c7b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r1c0a={(inverse ? 0 : 1) ? blown : 120} ri_r1c0b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r1c1a={(inverse ? 1 : 0) ? blown : 120} ri_r1c1b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r1c2a={(inverse ? 0 : 1) ? blown : 120} ri_r1c2b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r1c3a={(inverse ? 1 : 0) ? blown : 120} ri_r1c3b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r1c4a={(inverse ? 0 : 1) ? blown : 120} ri_r1c4b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r1c5a={(inverse ? 1 : 0) ? blown : 120} ri_r1c5b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r1c6a={(inverse ? 0 : 1) ? blown : 120} ri_r1c6b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r1c7a={(inverse ? 1 : 0) ? blown : 120} ri_r1c7b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r2c0a={(inverse ? 1 : 0) ? blown : 120} ri_r2c0b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r2c1a={(inverse ? 0 : 1) ? blown : 120} ri_r2c1b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r2c2a={(inverse ? 1 : 0) ? blown : 120} ri_r2c2b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r2c3a={(inverse ? 0 : 1) ? blown : 120} ri_r2c3b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r2c4a={(inverse ? 1 : 0) ? blown : 120} ri_r2c4b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r2c5a={(inverse ? 0 : 1) ? blown : 120} ri_r2c5b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r2c6a={(inverse ? 1 : 0) ? blown : 120} ri_r2c6b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r2c7a={(inverse ? 0 : 1) ? blown : 120} ri_r2c7b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r3c0a={(inverse ? 0 : 1) ? blown : 120} ri_r3c0b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r3c1a={(inverse ? 1 : 0) ? blown : 120} ri_r3c1b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r3c2a={(inverse ? 0 : 1) ? blown : 120} ri_r3c2b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r3c3a={(inverse ? 1 : 0) ? blown : 120} ri_r3c3b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r3c4a={(inverse ? 0 : 1) ? blown : 120} ri_r3c4b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r3c5a={(inverse ? 1 : 0) ? blown : 120} ri_r3c5b={(inverse ? 1 : 0) ? 200 : blown}
-.param ri_r3c6a={(inverse ? 0 : 1) ? blown : 120} ri_r3c6b={(inverse ? 0 : 1) ? 200 : blown}
-.param ri_r3c7a={(inverse ? 1 : 0) ? blown : 120} ri_r3c7b={(inverse ? 1 : 0) ? 200 : blown}
+.param blown=20k
+.param ri_r0c0a=120 ri_r0c0b={blown}
+.param ri_r0c1a={blown} ri_r0c1b=200
+.param ri_r0c2a=120 ri_r0c2b={blown}
+.param ri_r0c3a={blown} ri_r0c3b=200
+.param ri_r0c4a=120 ri_r0c4b={blown}
+.param ri_r0c5a={blown} ri_r0c5b=200
+.param ri_r0c6a=120 ri_r0c6b={blown}
+.param ri_r0c7a={blown} ri_r0c7b=200
+.param ri_r1c0a={blown} ri_r1c0b=200
+.param ri_r1c1a=120 ri_r1c1b={blown}
+.param ri_r1c2a={blown} ri_r1c2b=200
+.param ri_r1c3a=120 ri_r1c3b={blown}
+.param ri_r1c4a={blown} ri_r1c4b=200
+.param ri_r1c5a=120 ri_r1c5b={blown}
+.param ri_r1c6a={blown} ri_r1c6b=200
+.param ri_r1c7a=120 ri_r1c7b={blown}
+.param ri_r2c0a=120 ri_r2c0b={blown}
+.param ri_r2c1a={blown} ri_r2c1b=200
+.param ri_r2c2a=120 ri_r2c2b={blown}
+.param ri_r2c3a={blown} ri_r2c3b=200
+.param ri_r2c4a=120 ri_r2c4b={blown}
+.param ri_r2c5a={blown} ri_r2c5b=200
+.param ri_r2c6a=120 ri_r2c6b={blown}
+.param ri_r2c7a={blown} ri_r2c7b=200
+.param ri_r3c0a={blown} ri_r3c0b=200
+.param ri_r3c1a=120 ri_r3c1b={blown}
+.param ri_r3c2a={blown} ri_r3c2b=200
+.param ri_r3c3a=120 ri_r3c3b={blown}
+.param ri_r3c4a={blown} ri_r3c4b=200
+.param ri_r3c5a=120 ri_r3c5b={blown}
+.param ri_r3c6a={blown} ri_r3c6b=200
+.param ri_r3c7a=120 ri_r3c7b={blown}
 
 .tran 0.5n 3.2u 0 10n
 
@@ -93,71 +93,20 @@ save $vectors
 run
 wrdata read_checker.dat $vectors
 * the inverse, set with alter on every link's Vset source (1 V per kohm) so that the
-* netlist is parsed once: the values of the .param lines above with inverse=1
-alter v.xdut.xarray.xlink_r0c0a.vset dc = 20
-alter v.xdut.xarray.xlink_r0c0b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r0c1a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r0c1b.vset dc = 20
-alter v.xdut.xarray.xlink_r0c2a.vset dc = 20
-alter v.xdut.xarray.xlink_r0c2b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r0c3a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r0c3b.vset dc = 20
-alter v.xdut.xarray.xlink_r0c4a.vset dc = 20
-alter v.xdut.xarray.xlink_r0c4b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r0c5a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r0c5b.vset dc = 20
-alter v.xdut.xarray.xlink_r0c6a.vset dc = 20
-alter v.xdut.xarray.xlink_r0c6b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r0c7a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r0c7b.vset dc = 20
-alter v.xdut.xarray.xlink_r1c0a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r1c0b.vset dc = 20
-alter v.xdut.xarray.xlink_r1c1a.vset dc = 20
-alter v.xdut.xarray.xlink_r1c1b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r1c2a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r1c2b.vset dc = 20
-alter v.xdut.xarray.xlink_r1c3a.vset dc = 20
-alter v.xdut.xarray.xlink_r1c3b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r1c4a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r1c4b.vset dc = 20
-alter v.xdut.xarray.xlink_r1c5a.vset dc = 20
-alter v.xdut.xarray.xlink_r1c5b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r1c6a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r1c6b.vset dc = 20
-alter v.xdut.xarray.xlink_r1c7a.vset dc = 20
-alter v.xdut.xarray.xlink_r1c7b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r2c0a.vset dc = 20
-alter v.xdut.xarray.xlink_r2c0b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r2c1a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r2c1b.vset dc = 20
-alter v.xdut.xarray.xlink_r2c2a.vset dc = 20
-alter v.xdut.xarray.xlink_r2c2b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r2c3a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r2c3b.vset dc = 20
-alter v.xdut.xarray.xlink_r2c4a.vset dc = 20
-alter v.xdut.xarray.xlink_r2c4b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r2c5a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r2c5b.vset dc = 20
-alter v.xdut.xarray.xlink_r2c6a.vset dc = 20
-alter v.xdut.xarray.xlink_r2c6b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r2c7a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r2c7b.vset dc = 20
-alter v.xdut.xarray.xlink_r3c0a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r3c0b.vset dc = 20
-alter v.xdut.xarray.xlink_r3c1a.vset dc = 20
-alter v.xdut.xarray.xlink_r3c1b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r3c2a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r3c2b.vset dc = 20
-alter v.xdut.xarray.xlink_r3c3a.vset dc = 20
-alter v.xdut.xarray.xlink_r3c3b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r3c4a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r3c4b.vset dc = 20
-alter v.xdut.xarray.xlink_r3c5a.vset dc = 20
-alter v.xdut.xarray.xlink_r3c5b.vset dc = 0.2
-alter v.xdut.xarray.xlink_r3c6a.vset dc = 0.12
-alter v.xdut.xarray.xlink_r3c6b.vset dc = 20
-alter v.xdut.xarray.xlink_r3c7a.vset dc = 20
-alter v.xdut.xarray.xlink_r3c7b.vset dc = 0.2
+* netlist is parsed once: a cell whose BL-side link was blown gets intact links of 120
+* and 200 ohm and a blown BLB-side link, and the other way round
+foreach r 0 1 2 3
+  foreach c 0 1 2 3 4 5 6 7
+    let was_one = @v.xdut.xarray.xlink_r{$r}c{$c}a.vset[dc] gt 1
+    if was_one
+      alter v.xdut.xarray.xlink_r{$r}c{$c}a.vset dc = 0.12
+      alter v.xdut.xarray.xlink_r{$r}c{$c}b.vset dc = 20
+    else
+      alter v.xdut.xarray.xlink_r{$r}c{$c}a.vset dc = 20
+      alter v.xdut.xarray.xlink_r{$r}c{$c}b.vset dc = 0.2
+    end
+  end
+end
 run
 wrdata read_inverse.dat $vectors
 .endc

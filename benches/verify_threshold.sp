@@ -77,20 +77,10 @@ let start_high = 0
 * kohm), and so is the link under test, so the netlist is parsed once.
 foreach case 0 1
   if $case = 1
-    alter v.xdut.xarray.xlink_r2c0a.vset dc = 50
-    alter v.xdut.xarray.xlink_r2c0b.vset dc = 0.2
-    alter v.xdut.xarray.xlink_r2c1a.vset dc = 50
-    alter v.xdut.xarray.xlink_r2c1b.vset dc = 0.2
-    alter v.xdut.xarray.xlink_r2c2a.vset dc = 50
-    alter v.xdut.xarray.xlink_r2c2b.vset dc = 0.2
-    alter v.xdut.xarray.xlink_r2c3a.vset dc = 50
-    alter v.xdut.xarray.xlink_r2c3b.vset dc = 0.2
-    alter v.xdut.xarray.xlink_r2c5a.vset dc = 50
-    alter v.xdut.xarray.xlink_r2c5b.vset dc = 0.2
-    alter v.xdut.xarray.xlink_r2c6a.vset dc = 50
-    alter v.xdut.xarray.xlink_r2c6b.vset dc = 0.2
-    alter v.xdut.xarray.xlink_r2c7a.vset dc = 50
-    alter v.xdut.xarray.xlink_r2c7b.vset dc = 0.2
+    foreach c 0 1 2 3 5 6 7
+      alter v.xdut.xarray.xlink_r2c{$c}a.vset dc = 50
+      alter v.xdut.xarray.xlink_r2c{$c}b.vset dc = 0.2
+    end
   end
   let low = 2500
   let high = 30000
