@@ -60,7 +60,7 @@ Plan review
      - serious
      - ``write_read`` uses 2 us pulses into links that blow in 1 us, with the sequencer
        and its clock in Icarus. Thresholds bisect from one short read per step.
-     - Bench times in the README. The CI run on 8 cores took 29 minutes (1725 s), within the 30 minutes aimed at, after the KLU solver and one netlist parse a run (design notes). Open: the benches take 186 CPU-minutes against the 100 budgeted, and ``write_read`` 11 to 14 minutes a corner against 6, so CI on 2 cores would take about 100 minutes (estimate, not run).
+     - Bench times in the README. Two clean-clone CI runs on 8 cores took 29 and 32 minutes (1725 s and 1930 s), around the 30 minutes aimed at, after the KLU solver and one netlist parse a run (design notes). Open: the benches take 186 to 217 CPU-minutes against the 100 budgeted, and ``write_read`` 11 to 17 minutes a corner against 6, so CI on 2 cores would take about 100 to 115 minutes (estimate, not run).
    * - 7
      - RWL lags the loads, so a bitline charged by a 200 uA load is dumped through an
        intact link at about 0.75 mA.

@@ -101,7 +101,7 @@ In simulation every link of the array is the bench model in `benches/models/link
 | `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads every row back at the read supply. Bit 13 blows only to 3 kohm and must end flagged; bit 22 needs a retry | 13.7 min |
 | `program_path` | i_ma, r_path_ohm | Row driver, PD driver and array without the control logic, settled program current (run by hand) | 0.3 min |
 
-CPU times are the wall times of single-threaded ngspice runs at tt in the CI run above, which ran eight at a time on 8 cores; `program_path` is from a scratch run. The whole CI run took 1725 s (29 minutes) on 8 cores, within the 30 minutes aimed at, with 186 CPU-minutes of bench runs and the planted fault's reruns of `read` after them. That is about twice the 100 CPU-minutes that the plan budgets, and `write_read` alone takes 11 to 14 minutes a corner against its budget of 6; on 2 cores CI would take about 100 minutes (an estimate, not run). Every bench runs with ngspice's KLU solver, and the threshold, read and power-up benches change links and sources with `alter` so that each run parses the netlist once. The `write_read` bench runs at a 100 fC charge tolerance and every other bench at 1 fC (see `doc/design_notes.rst`).
+CPU times are the wall times of single-threaded ngspice runs at tt in the CI run above, which ran eight at a time on 8 cores; `program_path` is from a scratch run. The whole CI run took 1725 s (29 minutes) on 8 cores, with 186 CPU-minutes of bench runs and the planted fault's reruns of `read` after them; a second clean-clone run of the same benches, after the bench loops were tidied with the same figures, took 1930 s (32 minutes) and 217 CPU-minutes on the same machine, so CI sits at the 30 minutes aimed at and does not keep under it reliably. That is about twice the 100 CPU-minutes that the plan budgets, and `write_read` alone takes 11 to 17 minutes a corner against its budget of 6; on 2 cores CI would take about 100 to 115 minutes (an estimate, not run). Every bench runs with ngspice's KLU solver, and the threshold, read and power-up benches change links and sources with `alter` so that each run parses the netlist once. The `write_read` bench runs at a 100 fC charge tolerance and every other bench at 1 fC (see `doc/design_notes.rst`).
 
 ## Files
 
