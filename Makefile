@@ -8,7 +8,7 @@ MODE ?= normal
 NETLIST := build/netlist/tolfuse_array.spice
 TESTER := build/sim/write_read_tester.vvp
 
-.PHONY: all setup netlist sim signoff test read threshold array-gds trim-yield clean check-corner check-mode
+.PHONY: all setup netlist sim signoff test read threshold crossings array-gds trim-yield clean check-corner check-mode
 
 all: netlist sim
 
@@ -47,6 +47,10 @@ check-mode:
 
 threshold: check-mode check-corner setup all
 	signoff sim $(CONFIG) $(MODE)_threshold --corner $(CORNER) $(AT)
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
+crossings: setup all
+	$(PYTHON) -m tolfuse.crossings
 
 array-gds trim-yield:
 	@echo "error: 'make $@' is not built yet; it stands in signoff/pending" >&2; exit 1

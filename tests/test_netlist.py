@@ -17,7 +17,7 @@ LINK = ROOT / "benches" / "models" / "link.spice"
 
 def run(tmp_path, array=ARRAY, cell=CASES / "cell_small.spice"):
     output = tmp_path / "array.spice"
-    code = netlist.main(["--array", str(array), "--cell", str(cell), "--link", str(LINK), "--output", str(output)])
+    code = netlist.main(["--schematic", "--array", str(array), "--cell", str(cell), "--link", str(LINK), "--output", str(output)])
     return code, output
 
 
@@ -74,7 +74,110 @@ def test_missing_file_fails(tmp_path, capsys):
 
 def test_command_line(tmp_path):
     output = tmp_path / "array.spice"
-    done = subprocess.run([sys.executable, "-m", "tolfuse.netlist", "--cell", str(CASES / "cell_small.spice"),
+    done = subprocess.run([sys.executable, "-m", "tolfuse.netlist", "--schematic", "--cell", str(CASES / "cell_small.spice"),
                            "--output", str(output)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "wrote" in done.stdout
+
+
+# extracted array
+
+SLICE = CASES / "extracted_1x2.spice"
+
+
+def place_slice(text=None):
+    return netlist.place_extracted(text if text is not None else SLICE.read_text(), "slice", rows=1, columns=2)
+
+
+def test_extracted_links_placed_by_connection():
+    ports, lines = place_slice()
+    links = {line.split()[0]: line.split()[1:3] for line in lines if line.startswith("xlink_")}
+    assert links == {"xlink_r0c0a": ["SL0", "a_1200_840#"], "xlink_r0c0b": ["SL0", "a_3400_840#"],
+                     "xlink_r0c1a": ["SL0", "a_600_840#"], "xlink_r0c1b": ["SL0", "a_2800_840#"]}
+    assert ports[0] == "SL0" and ports[-1] == "VSS"
+
+
+def test_extracted_dummies_dropped_and_parasitics_kept():
+    ports, lines = place_slice()
+    assert not any("res_generic_po" in line for line in lines)
+    assert sum(line.startswith("Cw") for line in lines) == 8
+    assert sum("nfet_g5v0d10v5" in line for line in lines) == 12
+
+
+def test_extracted_link_on_no_program_device_fails():
+    text = SLICE.read_text().replace("X13 a_2800_840# PDB1", "X13 a_2800_840# RWL0").replace("X14 VSS PDB1", "X14 VSS RWL0")
+    with pytest.raises(netlist.NetlistError, match="cannot place link X12"):
+        place_slice(text)
+
+
+def test_extracted_link_off_the_sl_fails():
+    text = SLICE.read_text().replace("X8 SL0 a_600_840#", "X8 VSS a_600_840#")
+    with pytest.raises(netlist.NetlistError, match="cannot place link X8 .*no single SL row"):
+        place_slice(text)
+
+
+def test_extracted_crossed_bitlines_fail():
+    text = SLICE.read_text().replace("X11 BL1 RWL0", "X11 BLB1 RWL0")
+    with pytest.raises(netlist.NetlistError, match="r0c1a: no read NMOS under RWL0 joins its end to BL1"):
+        place_slice(text)
+
+
+def test_extracted_missing_position_fails():
+    text = SLICE.read_text().replace("X4 a_3400_840# SL0 sky130_fd_pr__res_generic_po", "X4 VSS VSS sky130_fd_pr__res_generic_po")
+    with pytest.raises(netlist.NetlistError, match="3 links placed, 4 expected; none at r0c0b"):
+        place_slice(text)
+
+
+def test_extracted_two_links_on_one_position_fail():
+    text = SLICE.read_text().replace("X12 SL0 a_2800_840#", "X12 SL0 a_600_840#")
+    with pytest.raises(netlist.NetlistError, match="lands on r0c1a"):
+        place_slice(text)
+
+
+def test_extracted_slice_is_not_the_whole_array(tmp_path, capsys):
+    output = tmp_path / "array.spice"
+    code = netlist.main(["--extracted", str(SLICE), "--link", str(LINK), "--output", str(output)])
+    assert code == 1
+    assert not output.exists()
+    error = capsys.readouterr().err
+    assert "tolfuse_array has no port bl2" in error
+
+
+def test_extracted_whole_array_needs_64_links(tmp_path, capsys):
+    # widen the slice's ports to the whole array, so only the count of links is wrong
+    ports = ("SL0 SL1 SL2 SL3 RWL0 RWL1 RWL2 RWL3 " + " ".join(f"BL{c}" for c in range(8)) + " "
+             + " ".join(f"BLB{c}" for c in range(8)) + " " + " ".join(f"PD{c}" for c in range(8)) + " "
+             + " ".join(f"PDB{c}" for c in range(8)) + " VSS")
+    text = re.sub(r"(?m)^\.subckt tolfuse_array .*$", ".subckt tolfuse_array " + ports, SLICE.read_text())
+    source = tmp_path / "extracted.spice"
+    source.write_text(text)
+    output = tmp_path / "array.spice"
+    code = netlist.main(["--extracted", str(source), "--link", str(LINK), "--output", str(output)])
+    assert code == 1
+    assert not output.exists()
+    assert "4 links placed, 64 expected" in capsys.readouterr().err
+
+
+def test_extracted_garbled_fails(tmp_path, capsys):
+    source = tmp_path / "extracted.spice"
+    source.write_text(SLICE.read_text().replace(".ends tolfuse_array", ""))
+    output = tmp_path / "array.spice"
+    code = netlist.main(["--extracted", str(source), "--link", str(LINK), "--output", str(output)])
+    assert code == 1
+    assert not output.exists()
+    assert "has no .ends" in capsys.readouterr().err
+
+
+def test_extracted_missing_file_fails(tmp_path, capsys):
+    code = netlist.main(["--extracted", str(tmp_path / "absent.spice"), "--output", str(tmp_path / "array.spice")])
+    assert code == 1
+    assert "absent.spice" in capsys.readouterr().err
+
+
+def test_written_header_names_the_source(tmp_path):
+    ports, lines = place_slice()
+    output = tmp_path / "array.spice"
+    netlist.write(ports, lines, "the extracted array slice", LINK, output)
+    text = output.read_text()
+    assert text.startswith("* tolfuse array with bench links, generated by tolfuse/netlist.py from the extracted array slice")
+    assert "#" not in text.split(".subckt tolfuse_array")[1]

@@ -10,6 +10,8 @@ LINK_DEVICE = "sky130_fd_pr__res_generic_po"
 SIDES = {"xlinka": "a", "xlinkb": "b"}
 DEFAULTS = {"ri": "150", "rb": "50k", "ib": "5m", "tb": "1u"}
 INSTANCE = re.compile(r"xr(\d+)c(\d+)$", re.I)
+PROGRAM_DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
+SUPPLY = "vss"
 
 
 class NetlistError(Exception):
@@ -78,6 +80,10 @@ def split_element(words, path, number):
         if len(positional) != 5:
             raise NetlistError(f"{path}:{number}: MOS {name} needs four nodes and a model")
         return name, positional[:4], positional[4], parameters
+    if letter == "d":
+        if len(positional) != 3:
+            raise NetlistError(f"{path}:{number}: diode {name} needs two nodes and a model")
+        return name, positional[:2], positional[2], parameters
     if letter in "rc":
         if len(positional) < 3:
             raise NetlistError(f"{path}:{number}: {name} needs two nodes and a value")
@@ -141,8 +147,90 @@ def flatten(array_text, cell_text, array_path="array", cell_path="cell"):
     return array_ports, lines
 
 
-def write(array_path, cell_path, link_path, output):
-    array_ports, lines = flatten(Path(array_path).read_text(), Path(cell_path).read_text(), array_path, cell_path)
+def place_extracted(text, path="extracted", rows=ROWS, columns=COLUMNS):
+    """The ports and cards of an extracted tolfuse_array, every link replaced by the bench model.
+
+    Magic names the inner nets after their position, so a link is placed by what it
+    connects: its row by the SL it hangs on, its column and side by the gate (PDc or
+    PDBc) of the program NMOS on its other end, checked against the read NMOS that
+    ties that end to BLc or BLBc under RWLr. Strips with both ends on VSS are the
+    dummy ring and are left out.
+    """
+    found = subcircuits(text, path)
+    if "tolfuse_array" not in found:
+        raise NetlistError(f"{path}: no .subckt tolfuse_array")
+    ports, elements = found["tolfuse_array"]
+    upper = {port.lower(): port for port in ports}
+    expected = {f"{line}{row}" for line in ("sl", "rwl") for row in range(rows)} | {SUPPLY}
+    expected |= {f"{line}{column}" for line in ("pd", "pdb", "bl", "blb") for column in range(columns)}
+    if missing := sorted(expected - set(upper)):
+        raise NetlistError(f"{path}: tolfuse_array has no port {', '.join(missing[:4])}")
+
+    # find each link end by its program and read devices
+    ends, reads, links, kept = {}, {}, [], []
+    for number, words in elements:
+        name, nodes, model, parameters = split_element(words, path, number)
+        kind = (model or "").lower()
+        lowered = [node.lower() for node in nodes]
+        if kind == LINK_DEVICE:
+            if len(nodes) != 2:
+                raise NetlistError(f"{path}:{number}: link {name} needs two nodes")
+            links.append((number, name, nodes))
+            continue
+        kept.append((number, words))
+        if kind != PROGRAM_DEVICE:
+            continue
+        drain, gate, source = lowered[:3]
+        match = re.fullmatch(r"(pdb?)(\d+)", gate)
+        if match:
+            side = "a" if match[1] == "pd" else "b"
+            for end in {drain, source} - {SUPPLY}:
+                place = (int(match[2]), side)
+                if ends.setdefault(end, place) != place:
+                    raise NetlistError(f"{path}:{number}: net {nodes[0 if end == drain else 2]} is driven by the program devices of two links")
+            continue
+        match = re.fullmatch(r"rwl(\d+)", gate)
+        if match:
+            for end, line in ((drain, source), (source, drain)):
+                reads.setdefault(end, set()).add((int(match[1]), line))
+
+    # place every link
+    placed, cards = {}, []
+    for number, name, nodes in links:
+        lowered = [node.lower() for node in nodes]
+        if lowered == [SUPPLY, SUPPLY]:
+            continue
+        rows_found = [(index, int(match[1])) for index, node in enumerate(lowered) if (match := re.fullmatch(r"sl(\d+)", node))]
+        if len(rows_found) != 1 or rows_found[0][1] >= rows:
+            raise NetlistError(f"{path}:{number}: cannot place link {name} between {nodes[0]} and {nodes[1]}: no single SL row at one end")
+        index, row = rows_found[0]
+        end = lowered[1 - index]
+        if end not in ends:
+            raise NetlistError(f"{path}:{number}: cannot place link {name}: its end {nodes[1 - index]} reaches no program NMOS gated by PD or PDB")
+        column, side = ends[end]
+        if column >= columns:
+            raise NetlistError(f"{path}:{number}: cannot place link {name}: column {column} lies outside {columns} columns")
+        line = f"{'bl' if side == 'a' else 'blb'}{column}"
+        if (row, line) not in reads.get(end, set()):
+            raise NetlistError(f"{path}:{number}: cannot place link {name} at r{row}c{column}{side}: no read NMOS under RWL{row} joins its end to {line.upper()}")
+        link = link_name(row, column, side)
+        if link in placed:
+            raise NetlistError(f"{path}:{number}: link {name} lands on r{row}c{column}{side}, which link {placed[link]} holds already")
+        placed[link] = name
+        values = " ".join(f"{key}={{{key}_{link}}}" for key in DEFAULTS)
+        cards.append(f"xlink_{link} {upper[f'sl{row}']} {nodes[1 - index]} link {values}")
+    missing = [link_name(row, column, side) for row in range(rows) for column in range(columns) for side in "ab"
+               if link_name(row, column, side) not in placed]
+    if missing:
+        raise NetlistError(f"{path}: {len(placed)} links placed, {rows * columns * 2} expected; none at {', '.join(missing[:4])}")
+
+    # keep every other card as extracted
+    lines = [" ".join(words) for _, words in kept]
+    return ports, sorted(cards) + lines
+
+
+def write(ports, lines, source, link_path, output):
+    """Write the array with its link model and all-intact defaults; the file appears only when whole."""
     link_text = Path(link_path).read_text()
     if ".subckt link " not in link_text:
         raise NetlistError(f"{link_path}: no .subckt link")
@@ -152,11 +240,14 @@ def write(array_path, cell_path, link_path, output):
             for side in "ab":
                 link = link_name(row, column, side)
                 defaults.append(".param " + " ".join(f"{key}_{link}={value}" for key, value in DEFAULTS.items()))
+
+    # Magic names some nets with a '#', which ngspice's node listings drop
+    lines = [line.replace("#", "_h") for line in lines]
     text = "\n".join([
-        f"* tolfuse array with bench links, generated by tolfuse/netlist.py from {array_path} and {cell_path}; do not edit",
+        f"* tolfuse array with bench links, generated by tolfuse/netlist.py from {source}; do not edit",
         "", "* link model", *[line for line in link_text.splitlines() if line.strip() and not line.startswith("* tolfuse")],
         "", "* link defaults, all intact; benches override them with later .param lines", *defaults,
-        "", ".subckt tolfuse_array " + " ".join(array_ports), *lines, ".ends tolfuse_array", ""])
+        "", ".subckt tolfuse_array " + " ".join(ports), *lines, ".ends tolfuse_array", ""])
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     spare = output.with_suffix(".partial")
@@ -167,18 +258,28 @@ def write(array_path, cell_path, link_path, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the tolfuse array netlist with bench link models.")
+    parser.add_argument("--extracted", default="build/extracted/tolfuse_array.spice",
+                        help="flat extraction of the drawn array (the default source)")
+    parser.add_argument("--schematic", action="store_true", help="flatten the array and cell schematics instead")
     parser.add_argument("--array", default="cells/tolfuse_array.spice")
     parser.add_argument("--cell", default="cells/tolfuse_cell.spice")
     parser.add_argument("--link", default="benches/models/link.spice")
     parser.add_argument("--output", default="build/netlist/tolfuse_array.spice")
     args = parser.parse_args(argv)
-    print(f"netlist: reading {args.array} and {args.cell}")
     try:
-        count = write(args.array, args.cell, args.link, args.output)
+        if args.schematic:
+            print(f"netlist: reading the schematics {args.array} and {args.cell}")
+            source = f"the schematics {args.array} and {args.cell}"
+            ports, lines = flatten(Path(args.array).read_text(), Path(args.cell).read_text(), args.array, args.cell)
+        else:
+            print(f"netlist: reading the extracted array {args.extracted}")
+            source = f"the extracted array {args.extracted}"
+            ports, lines = place_extracted(Path(args.extracted).read_text(), args.extracted)
+        count = write(ports, lines, source, args.link, args.output)
     except (NetlistError, OSError) as error:
         print(f"netlist: error: {error}", file=sys.stderr)
         return 1
-    print(f"netlist: wrote {args.output} ({count} lines in the array)")
+    print(f"netlist: wrote {args.output} from {source} ({count} lines in the array)")
     return 0
 
 
