@@ -18,7 +18,7 @@ setup:
 netlist: $(NETLIST)
 
 $(NETLIST): cells/tolfuse_array.spice cells/tolfuse_cell.spice benches/models/link.spice tolfuse/netlist.py
-	$(PYTHON) -m tolfuse.netlist --output $@
+	$(PYTHON) -m tolfuse.netlist --schematic --output $@
 
 sim: $(TESTER)
 
