@@ -5,6 +5,8 @@ CORNERS := tt ss ff slown_cold slowp_cold
 CORNER ?= tt
 MODE ?= normal
 
+GDS := build/gds/tolfuse_array.gds
+EXTRACTED := build/extracted/tolfuse_array.spice
 NETLIST := build/netlist/tolfuse_array.spice
 TESTER := build/sim/write_read_tester.vvp
 
@@ -17,8 +19,15 @@ setup:
 
 netlist: $(NETLIST)
 
-$(NETLIST): cells/tolfuse_array.spice cells/tolfuse_cell.spice benches/models/link.spice tolfuse/netlist.py
-	$(PYTHON) -m tolfuse.netlist --schematic --output $@
+# drawn array, its extraction, and the array netlist with bench links from that extraction
+$(GDS): layout/tolfuse_array.py
+	$(PYTHON) layout/tolfuse_array.py --output $@
+
+$(EXTRACTED): $(GDS) cells/tolfuse_array.spice cells/tolfuse_cell.spice signoff/tolfuse_array.toml
+	signoff extract signoff/tolfuse_array.toml tolfuse_array
+
+$(NETLIST): $(EXTRACTED) benches/models/link.spice tolfuse/netlist.py
+	$(PYTHON) -m tolfuse.netlist --extracted $(EXTRACTED) --output $@
 
 sim: $(TESTER)
 
@@ -26,9 +35,12 @@ $(TESTER): benches/write_read_tester.sv rtl/tolfuse_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# sign-off, whole
+# sign-off, whole: the drawn array, then the macro; both run even if the first fails
 signoff: setup all
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run signoff/tolfuse_array.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 test: setup all
 	$(PYTHON) -m pytest -q tests
@@ -52,7 +64,12 @@ threshold: check-mode check-corner setup all
 crossings: setup all
 	$(PYTHON) -m tolfuse.crossings
 
-array-gds trim-yield:
+# drawn array: GDS, its picture in doc/, then the analog sign-off
+array-gds: setup $(GDS)
+	$(PYTHON) layout/plot_array.py --gds $(GDS) --output doc/array_layout.png
+	signoff run signoff/tolfuse_array.toml
+
+trim-yield:
 	@echo "error: 'make $@' is not built yet; it stands in signoff/pending" >&2; exit 1
 
 clean:

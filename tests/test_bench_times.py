@@ -1,14 +1,22 @@
 """Bench run times"""
 
+import os
+
 import pytest
 
 from tolfuse import bench_times
 
+START = 1_800_000_000
 
-def log(folder, bench, corner, seconds, text="Total analysis time (seconds) = 1\n"):
+
+def log(folder, bench, corner, seconds, deck=True):
     path = folder / "spec" / bench / corner / "run.log"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text + (f"Total elapsed time (seconds) = {seconds} \n" if seconds is not None else ""))
+    path.write_text("No. of Data Rows : 10\n")
+    os.utime(path, (START + seconds, START + seconds))
+    if deck:
+        (path.parent / "run.sp").write_text("* deck\n")
+        os.utime(path.parent / "run.sp", (START, START))
     return path
 
 
@@ -31,14 +39,15 @@ def test_larger_bench_first_in_either_order(tmp_path):
     assert text.index("| supply") < text.index("| read")
 
 
-def test_last_elapsed_line_counts(tmp_path):
-    path = log(tmp_path, "read", "tt", 90, text="Total elapsed time (seconds) = 5 \n")
-    assert bench_times.seconds(path) == 90.0
+def test_log_older_than_its_deck_fails(tmp_path):
+    log(tmp_path, "read", "tt", -5)
+    with pytest.raises(bench_times.TimesError, match="older than its deck"):
+        bench_times.collect(tmp_path)
 
 
-def test_unfinished_run_fails(tmp_path):
-    log(tmp_path, "read", "tt", None)
-    with pytest.raises(bench_times.TimesError, match="did not finish"):
+def test_log_without_deck_fails(tmp_path):
+    log(tmp_path, "read", "tt", 5, deck=False)
+    with pytest.raises(bench_times.TimesError, match="no run.sp"):
         bench_times.collect(tmp_path)
 
 

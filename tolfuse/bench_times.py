@@ -1,12 +1,10 @@
 """Bench run times of a sign-off run"""
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-ELAPSED = re.compile(r"(?m)^Total elapsed time \(seconds\) = +([0-9.eE+-]+)")
 
 
 class TimesError(Exception):
@@ -14,12 +12,20 @@ class TimesError(Exception):
 
 
 def seconds(log):
-    """The run time that ngspice reports at the end of one run's log."""
+    """Wall time of one ngspice run: from its deck being written to the last line of its log.
+
+    ngspice prints its own elapsed time only for decks without a control section, so
+    the file times are used for every run alike. A run is one thread, so on a machine
+    with no more runs than cores this is its CPU time.
+    """
     log = Path(log)
-    found = ELAPSED.findall(log.read_text(errors="replace"))
-    if not found:
-        raise TimesError(f"{log}: no 'Total elapsed time' line, so the run did not finish")
-    return float(found[-1])
+    deck = log.with_name("run.sp")
+    if not deck.is_file():
+        raise TimesError(f"{log}: no run.sp beside it")
+    elapsed = log.stat().st_mtime - deck.stat().st_mtime
+    if elapsed < 0:
+        raise TimesError(f"{log}: older than its deck")
+    return elapsed
 
 
 def collect(folder):

@@ -1,0 +1,490 @@
+# tolfuse cell array layout
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+# GDS layers (cifinput of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech)
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+}
+
+# Cuts: size and spacing (um)
+CUTS = {
+    "licon": (0.17, 0.17),
+    "mcon": (0.17, 0.19),
+    "via": (0.15, 0.17),
+    "via2": (0.20, 0.20),
+}
+
+# Cell and array
+ROWS = 4
+COLUMNS = 8
+CELL_HEIGHT = 13.4
+
+# Link: res_generic_po body under 66/13 with a contacted head at each end
+LINK_WIDTH = 2.5
+LINK_LENGTH = 6.72
+HEAD_WIDTH = 3.4
+HEAD_COLUMNS = 10
+HEAD_ROWS = 5
+HEAD_CONTACTS = HEAD_COLUMNS * HEAD_ROWS
+HEAD_INNER = 0.2
+HEAD_OUTER = 0.15
+HEAD_PITCH = 0.34
+HEAD_LENGTH = HEAD_INNER + HEAD_ROWS * HEAD_PITCH - CUTS["licon"][0] + HEAD_OUTER
+LINK_X = 0.35
+LINK_TOP = 12.8
+LINK_Y = LINK_TOP - 2 * HEAD_LENGTH - LINK_LENGTH
+
+# Program NMOS: 4 fingers of 8 um, l 0.5
+PROG_FINGERS = 4
+PROG_FINGER_WIDTH = 8.0
+GATE_LENGTH = 0.5
+SOURCE_DRAIN = 0.6
+PROG_X = LINK_X + HEAD_WIDTH + 0.5
+PROG_Y = 3.2
+PROG_RIGHT = PROG_X + PROG_FINGERS * (GATE_LENGTH + SOURCE_DRAIN) + SOURCE_DRAIN
+
+# Read NMOS: one finger of 2 um
+READ_WIDTH = 2.0
+READ_X = PROG_RIGHT - 2.35
+READ_Y = 0.9
+
+# Centre substrate tap between the two program NMOS, 0.4 um from their diffusion
+TAP_WIDTH = 0.4
+HALF = PROG_RIGHT + 0.4 + TAP_WIDTH / 2
+CELL_WIDTH = 2 * HALF
+
+# Column wires on met2 (x ranges in the A half of a cell)
+PD_X = (PROG_X + 1.15, PROG_X + 1.65)
+BL_X = (PROG_RIGHT - 0.35, PROG_RIGHT + 0.15)
+
+# Row wires: met1 RWL, met3 VSS band and met3 SL band (y ranges in a cell)
+RWL_Y = (0.2, 0.7)
+VSS_BAND_Y = (3.3, 8.8)
+SL_BAND_Y = (9.2, 13.1)
+SL_WIDTH = SL_BAND_Y[1] - SL_BAND_Y[0]
+VSS_WIDTH = VSS_BAND_Y[1] - VSS_BAND_Y[0]
+
+# Edge: substrate tap ring
+RING_WIDTH = 0.5
+RING_GAP = 0.6
+
+# Sheet and via resistance, the kit's highest: rm1, rm2, rm3, rcl1, rcvia and
+# rcvia2 of $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_low.spice,
+# raised to 125 C with their tc1 and tc2 from combined/continuous/models_resistors.spice
+HOT_C = 125.0
+TNOM_C = 30.0
+KIT_RESISTANCE = {
+    # name: (ohm per square or per cut, tc1, tc2)
+    "met1": (0.145, 3.179e-3, 3.094e-7),
+    "met2": (0.145, 3.161e-3, -7.272e-7),
+    "met3": (0.056, 3.424e-3, -7.739e-7),
+    "mcon": (22.6, 1.067e-3, -5.324e-6),
+    "via": (15.0, 1.081e-3, -1.903e-7),
+    "via2": (8.0, 2.366e-3, -1.025e-5),
+}
+
+
+def hot(name):
+    value, tc1, tc2 = KIT_RESISTANCE[name]
+    delta = HOT_C - TNOM_C
+    return value * (1 + tc1 * delta + tc2 * delta * delta)
+
+
+def grid(value):
+    return int(round(value * 200)) * 5
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(grid(x1), grid(y1), grid(x2), grid(y2))
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def rect(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        """Fill a box with as many cuts as fit, centred, and return the count."""
+        size, space = CUTS[layer]
+        pitch = size + space
+        columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
+        rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for {layer} in {x1},{y1},{x2},{y2}")
+        left = (x1 + x2) / 2 - (columns * pitch - space) / 2
+        bottom = (y1 + y2) / 2 - (rows * pitch - space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.rect(layer, x, y, x + size, y + size)
+        return columns * rows
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LAYERS[layer + "_label"])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(grid(x), grid(y))))
+
+
+class Mirrored:
+    """Draws a shape in the A half and its mirror about the cell's centre line."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.drawing.rect(layer, x1, y1, x2, y2)
+        self.drawing.rect(layer, CELL_WIDTH - x1, y1, CELL_WIDTH - x2, y2)
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        self.drawing.cuts(layer, CELL_WIDTH - x2, y1, CELL_WIDTH - x1, y2)
+        return self.drawing.cuts(layer, x1, y1, x2, y2)
+
+
+def head_contacts(x1, y1, x2, y2):
+    """The licon array of a link head, HEAD_COLUMNS by HEAD_ROWS, centred."""
+    size, space = CUTS["licon"]
+    pitch = HEAD_PITCH
+    left = (x1 + x2) / 2 - (HEAD_COLUMNS * pitch - space) / 2
+    bottom = (y1 + y2) / 2 - (HEAD_ROWS * pitch - space) / 2
+    return [(left + c * pitch, bottom + r * pitch, left + c * pitch + size, bottom + r * pitch + size)
+            for c in range(HEAD_COLUMNS) for r in range(HEAD_ROWS)]
+
+
+def draw_link(draw, x, y):
+    """One link strip with its heads at (x, y), the lower left of the lower head.
+
+    Returns the lower (LA) and upper (SL) head boxes.
+    """
+    body_left = x + (HEAD_WIDTH - LINK_WIDTH) / 2
+    lower = (x, y, x + HEAD_WIDTH, y + HEAD_LENGTH)
+    body_bottom = y + HEAD_LENGTH
+    body_top = body_bottom + LINK_LENGTH
+    upper = (x, body_top, x + HEAD_WIDTH, body_top + HEAD_LENGTH)
+
+    # poly dogbone and resistor marker
+    draw.rect("poly", *lower)
+    draw.rect("poly", body_left, body_bottom, body_left + LINK_WIDTH, body_top)
+    draw.rect("poly", *upper)
+    draw.rect("polyres", body_left, body_bottom, body_left + LINK_WIDTH, body_top)
+
+    # contacts, npc and li in each head
+    for head, inner in ((lower, "top"), (upper, "bottom")):
+        x1, y1, x2, y2 = head
+        if inner == "top":
+            span = (y1 + HEAD_OUTER, y2 - HEAD_INNER)
+        else:
+            span = (y1 + HEAD_INNER, y2 - HEAD_OUTER)
+        cuts = head_contacts(x1, span[0], x2, span[1])
+        for cut in cuts:
+            draw.rect("licon", *cut)
+        cx1 = min(c[0] for c in cuts)
+        cy1 = min(c[1] for c in cuts)
+        cx2 = max(c[2] for c in cuts)
+        cy2 = max(c[3] for c in cuts)
+        draw.rect("npc", cx1 - 0.1, cy1 - 0.1, cx2 + 0.1, cy2 + 0.1)
+        draw.rect("li", cx1 - 0.08, cy1 - 0.08, cx2 + 0.08, cy2 + 0.08)
+        draw.cuts("mcon", cx1 - 0.08, cy1 - 0.08, cx2 + 0.08, cy2 + 0.08)
+        draw.rect("met1", cx1 - 0.11, cy1 - 0.11, cx2 + 0.11, cy2 + 0.11)
+    return lower, upper
+
+
+def draw_cell(layout):
+    cell = layout.create_cell("tolfuse_cell")
+    draw = Drawing(layout, cell)
+    both = Mirrored(draw)
+
+    # links A and B at the outer edges
+    lower, upper = draw_link(draw, LINK_X, LINK_Y)
+    draw_link(draw, CELL_WIDTH - LINK_X - HEAD_WIDTH, LINK_Y)
+
+    # SL head: via stack up to the SL band
+    x1, y1, x2, y2 = upper
+    both.rect("met2", x1, y1, x2, y2)
+    both.cuts("via", x1 + 0.26, y1 + 0.26, x2 - 0.26, y2 - 0.26)
+    both.cuts("via2", x1 + 0.15, y1 + 0.15, x2 - 0.15, y2 - 0.15)
+
+    # LA: head down to the LA bar, which takes the drains and the read source
+    la_bar = (2.05, 2.55)
+    both.rect("met1", LINK_X + 0.15, la_bar[0], LINK_X + HEAD_WIDTH - 0.15, max(lower[1] + 0.5, la_bar[1]))
+    both.rect("met1", LINK_X + 0.15, la_bar[0], READ_X + READ_WIDTH, la_bar[1])
+
+    # program NMOS diffusion and gates
+    finger_pitch = GATE_LENGTH + SOURCE_DRAIN
+    prog_right = PROG_RIGHT
+    prog_top = PROG_Y + PROG_FINGER_WIDTH
+    both.rect("diff", PROG_X, PROG_Y, prog_right, prog_top)
+    gate_bar = (prog_top + 0.2, prog_top + 0.7)
+    for finger in range(PROG_FINGERS):
+        gx = PROG_X + SOURCE_DRAIN + finger * finger_pitch
+        both.rect("poly", gx, PROG_Y - 0.13, gx + GATE_LENGTH, gate_bar[1])
+    first_gate = PROG_X + SOURCE_DRAIN
+    last_gate = PROG_X + SOURCE_DRAIN + (PROG_FINGERS - 1) * finger_pitch + GATE_LENGTH
+    both.rect("poly", first_gate, gate_bar[0], last_gate, gate_bar[1])
+
+    # source and drain columns: contacts, li and met1 straps
+    vss_bar = (gate_bar[1] + 0.2, gate_bar[1] + 0.8)
+    for column in range(PROG_FINGERS + 1):
+        sx = PROG_X + column * finger_pitch
+        cx = sx + SOURCE_DRAIN / 2
+        both.cuts("licon", cx - 0.085, PROG_Y + 0.06, cx + 0.085, prog_top - 0.06)
+        both.rect("li", cx - 0.165, PROG_Y, cx + 0.165, prog_top)
+        both.cuts("mcon", cx - 0.085, PROG_Y + 0.1, cx + 0.085, prog_top - 0.1)
+        if column % 2:
+            both.rect("met1", cx - 0.2, la_bar[0], cx + 0.2, prog_top - 0.04)
+        else:
+            both.rect("met1", cx - 0.2, PROG_Y + 0.04, cx + 0.2, vss_bar[1])
+    both.rect("met1", PROG_X + 0.1, vss_bar[0], CELL_WIDTH - PROG_X - 0.1, vss_bar[1])
+
+    # VSS stacks from the outer sources up to the VSS band
+    for column in (0, 2):
+        cx = PROG_X + column * finger_pitch + SOURCE_DRAIN / 2
+        both.rect("met2", cx - 0.25, VSS_BAND_Y[0], cx + 0.25, VSS_BAND_Y[1])
+        both.cuts("via", cx - 0.075, VSS_BAND_Y[0] + 0.1, cx + 0.075, VSS_BAND_Y[1] - 0.1)
+        both.cuts("via2", cx - 0.1, VSS_BAND_Y[0] + 0.1, cx + 0.1, VSS_BAND_Y[1] - 0.1)
+
+    # PD contact on the gate bar
+    px = PROG_X + SOURCE_DRAIN + GATE_LENGTH + SOURCE_DRAIN / 2
+    gy = (gate_bar[0] + gate_bar[1]) / 2
+    both.rect("licon", px - 0.085, gy - 0.085, px + 0.085, gy + 0.085)
+    both.rect("npc", px - 0.185, gy - 0.185, px + 0.185, gy + 0.185)
+    both.rect("li", px - 0.165, gy - 0.165, px + 0.165, gy + 0.165)
+    both.rect("mcon", px - 0.085, gy - 0.085, px + 0.085, gy + 0.085)
+    both.rect("met1", PD_X[0], gy - 0.3, PD_X[1], gy + 0.3)
+    both.rect("via", px - 0.075, gy - 0.075, px + 0.075, gy + 0.075)
+
+    # read NMOS: drain to BL below the gate, source to the LA bar above
+    read_gate = (READ_Y + SOURCE_DRAIN, READ_Y + SOURCE_DRAIN + GATE_LENGTH)
+    read_top = read_gate[1] + SOURCE_DRAIN
+    both.rect("diff", READ_X, READ_Y, READ_X + READ_WIDTH, read_top)
+    draw.rect("poly", READ_X - 0.13, read_gate[0], CELL_WIDTH - READ_X + 0.13, read_gate[1])
+    for y1, y2 in ((READ_Y, read_gate[0]), (read_gate[1], read_top)):
+        cy = (y1 + y2) / 2
+        both.cuts("licon", READ_X + 0.06, cy - 0.085, READ_X + READ_WIDTH - 0.06, cy + 0.085)
+        both.rect("li", READ_X, cy - 0.165, READ_X + READ_WIDTH, cy + 0.165)
+        both.cuts("mcon", READ_X + 0.1, cy - 0.085, READ_X + READ_WIDTH - 0.1, cy + 0.085)
+    drain_y = READ_Y + SOURCE_DRAIN / 2
+    both.rect("met1", READ_X + 0.05, drain_y - 0.25, BL_X[1], drain_y + 0.25)
+    bl_x = (BL_X[0] + BL_X[1]) / 2
+    both.rect("via", bl_x - 0.075, drain_y - 0.075, bl_x + 0.075, drain_y + 0.075)
+
+    # RWL: gate contact at the centre line, strapped to the met1 row wire
+    ry = (read_gate[0] + read_gate[1]) / 2
+    draw.rect("licon", HALF - 0.085, ry - 0.085, HALF + 0.085, ry + 0.085)
+    draw.rect("npc", HALF - 0.185, ry - 0.185, HALF + 0.185, ry + 0.185)
+    draw.rect("li", HALF - 0.165, ry - 0.165, HALF + 0.165, ry + 0.165)
+    draw.rect("mcon", HALF - 0.085, ry - 0.085, HALF + 0.085, ry + 0.085)
+    draw.rect("met1", HALF - 0.25, RWL_Y[0], HALF + 0.25, ry + 0.3)
+    draw.rect("met1", 0, RWL_Y[0], CELL_WIDTH, RWL_Y[1])
+
+    # centre substrate tap
+    draw.rect("tap", HALF - TAP_WIDTH / 2, PROG_Y, HALF + TAP_WIDTH / 2, prog_top)
+    draw.rect("psdm", HALF - TAP_WIDTH / 2 - 0.125, PROG_Y - 0.125, HALF + TAP_WIDTH / 2 + 0.125, prog_top + 0.125)
+    draw.cuts("licon", HALF - 0.085, PROG_Y + 0.12, HALF + 0.085, prog_top - 0.12)
+    draw.rect("li", HALF - 0.165, PROG_Y, HALF + 0.165, prog_top)
+    draw.cuts("mcon", HALF - 0.085, PROG_Y + 0.1, HALF + 0.085, prog_top - 0.1)
+    draw.rect("met1", HALF - 0.2, PROG_Y + 0.04, HALF + 0.2, vss_bar[1])
+
+    # implant over both NMOS of a side
+    both.rect("nsdm", PROG_X - 0.125, READ_Y - 0.125, prog_right + 0.125, prog_top + 0.125)
+
+    # column wires
+    both.rect("met2", PD_X[0], 0, PD_X[1], CELL_HEIGHT)
+    both.rect("met2", BL_X[0], 0, BL_X[1], CELL_HEIGHT)
+
+    # row bands
+    draw.rect("met3", 0, VSS_BAND_Y[0], CELL_WIDTH, VSS_BAND_Y[1])
+    draw.rect("met3", 0, SL_BAND_Y[0], CELL_WIDTH, SL_BAND_Y[1])
+    return cell
+
+
+def draw_dummy(draw, x, y):
+    """A dummy strip whose heads are shorted on met1; returns that met1 box."""
+    lower, upper = draw_link(draw, x, y)
+    draw.rect("met1", x + 0.15, lower[1] + 0.3, x + HEAD_WIDTH - 0.15, upper[3] - 0.3)
+    return (x + 0.15, lower[1] + 0.3, x + HEAD_WIDTH - 0.15, upper[3] - 0.3)
+
+
+def spines():
+    """x ranges of the left and right VSS spines; the row bands span both."""
+    width = COLUMNS * CELL_WIDTH
+    outer = LINK_X + HEAD_WIDTH + 0.35 + RING_GAP + RING_WIDTH
+    return (-outer, -0.2), (width + 0.2, width + outer)
+
+
+def column_x(column, side):
+    """Left edge of the link of a column, side 'a' or 'b'."""
+    base = column * CELL_WIDTH
+    if side == "a":
+        return base + LINK_X
+    return base + CELL_WIDTH - LINK_X - HEAD_WIDTH
+
+
+def build(layout=None):
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    cell = draw_cell(layout)
+    top = layout.create_cell("tolfuse_array")
+    draw = Drawing(layout, top)
+
+    # cells, stepped 4 rows by 8 columns
+    step = db.Vector(grid(CELL_WIDTH), 0), db.Vector(0, grid(CELL_HEIGHT))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(), step[0], step[1], COLUMNS, ROWS))
+
+    width = COLUMNS * CELL_WIDTH
+    left_dummy = -LINK_X - HEAD_WIDTH
+    right_dummy = width + LINK_X
+    spine_left, spine_right = spines()
+    bottom = LINK_Y - CELL_HEIGHT
+    top_y = LINK_Y + ROWS * CELL_HEIGHT
+    link_height = 2 * HEAD_LENGTH + LINK_LENGTH
+    outer_bottom = bottom - 0.35 - RING_GAP - RING_WIDTH
+    outer_top = top_y + link_height + 0.35 + RING_GAP + RING_WIDTH
+
+    # dummy ring: a column at each side, a row below and above
+    dummies = []
+    for row in range(-1, ROWS + 1):
+        y = LINK_Y + row * CELL_HEIGHT
+        dummies.append(draw_dummy(draw, left_dummy, y))
+        dummies.append(draw_dummy(draw, right_dummy, y))
+    for y in (bottom, top_y):
+        for column in range(COLUMNS):
+            for side in "ab":
+                dummies.append(draw_dummy(draw, column_x(column, side), y))
+        # join the row of dummies on met1 to the corner dummies and the ring
+        draw.rect("met1", spine_left[0], y + 0.45, spine_right[1], y + 1.1)
+
+    # VSS spines on met2, with vias to every dummy at the sides
+    for x1, x2 in (spine_left, spine_right):
+        draw.rect("met2", x1, outer_bottom, x2, outer_top)
+    for x1, y1, x2, y2 in dummies:
+        if x2 < 0 or x1 > width:
+            draw.cuts("via", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+    # VSS and SL bands reach across the spines; VSS lands on both with via2
+    for row in range(ROWS):
+        base = row * CELL_HEIGHT
+        draw.rect("met3", spine_left[0], base + VSS_BAND_Y[0], spine_right[1], base + VSS_BAND_Y[1])
+        draw.rect("met3", spine_left[0], base + SL_BAND_Y[0], spine_right[1], base + SL_BAND_Y[1])
+        for x1, x2 in (spine_left, spine_right):
+            draw.cuts("via2", x1 + 0.1, base + VSS_BAND_Y[0] + 0.1, x2 - 0.1, base + VSS_BAND_Y[1] - 0.1)
+
+    # substrate tap ring inside the spines' outer edge
+    ring_x = (spine_left[0], spine_right[1])
+    ring_y = (outer_bottom, outer_top)
+    sides = [
+        (ring_x[0], ring_y[0], ring_x[0] + RING_WIDTH, ring_y[1]),
+        (ring_x[1] - RING_WIDTH, ring_y[0], ring_x[1], ring_y[1]),
+        (ring_x[0], ring_y[0], ring_x[1], ring_y[0] + RING_WIDTH),
+        (ring_x[0], ring_y[1] - RING_WIDTH, ring_x[1], ring_y[1]),
+    ]
+    for x1, y1, x2, y2 in sides:
+        draw.rect("tap", x1, y1, x2, y2)
+        draw.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        draw.rect("li", x1, y1, x2, y2)
+        draw.rect("met1", x1, y1, x2, y2)
+    for x1, y1, x2, y2 in sides[:2]:
+        draw.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
+        draw.cuts("mcon", x1 + 0.1, y1 + 0.2, x2 - 0.1, y2 - 0.2)
+        draw.cuts("via", x1 + 0.1, y1 + 0.2, x2 - 0.1, y2 - 0.2)
+    for x1, y1, x2, y2 in sides[2:]:
+        draw.cuts("licon", x1 + RING_WIDTH + 0.12, y1 + 0.12, x2 - RING_WIDTH - 0.12, y2 - 0.12)
+        draw.cuts("mcon", x1 + RING_WIDTH + 0.1, y1 + 0.1, x2 - RING_WIDTH - 0.1, y2 - 0.1)
+
+    # thick oxide over everything
+    draw.rect("hvi", ring_x[0] - 0.3, ring_y[0] - 0.3, ring_x[1] + 0.3, ring_y[1] + 0.3)
+
+    # column wires run out to the ring, then port labels
+    for column in range(COLUMNS):
+        base = column * CELL_WIDTH
+        wires = {"PD": PD_X, "BL": BL_X,
+                 "PDB": (CELL_WIDTH - PD_X[1], CELL_WIDTH - PD_X[0]),
+                 "BLB": (CELL_WIDTH - BL_X[1], CELL_WIDTH - BL_X[0])}
+        for name, (x1, x2) in wires.items():
+            draw.rect("met2", base + x1, outer_bottom, base + x2, outer_top)
+            draw.label("met2", f"{name}{column}", base + (x1 + x2) / 2, outer_bottom + 0.3)
+    for row in range(ROWS):
+        base = row * CELL_HEIGHT
+        draw.rect("met1", -0.3, base + RWL_Y[0], 0, base + RWL_Y[1])
+        draw.label("met1", f"RWL{row}", -0.15, base + (RWL_Y[0] + RWL_Y[1]) / 2)
+        draw.label("met3", f"SL{row}", spine_left[0] + 0.3, base + (SL_BAND_Y[0] + SL_BAND_Y[1]) / 2)
+    draw.label("met2", "VSS", (spine_left[0] + spine_left[1]) / 2, outer_bottom + 0.3)
+    draw.label("met2", "VSS", (spine_right[0] + spine_right[1]) / 2, outer_bottom + 0.3)
+    return layout, top
+
+
+def wire_resistance():
+    """SL row end to end and the worst cell's VSS path to the array edge, ohm, at the hot corner."""
+    spine_left, spine_right = spines()
+    length = spine_right[1] - spine_left[0]
+    sl_ohm = hot("met3") * length / SL_WIDTH
+
+    # Count the VSS cuts of one cell: mcon on the source columns and the tap,
+    # via and via2 under the VSS band.
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_cell(layout)
+    pitch = GATE_LENGTH + SOURCE_DRAIN
+    sources = [PROG_X + column * pitch + SOURCE_DRAIN / 2 for column in range(0, PROG_FINGERS + 1, 2)]
+    sources += [CELL_WIDTH - x for x in sources] + [HALF]
+    counts = {}
+    for name in ("mcon", "via", "via2"):
+        count = 0
+        for shape in cell.shapes(layout.layer(*LAYERS[name])).each():
+            centre = shape.bbox().center()
+            x, y = centre.x * 0.001, centre.y * 0.001
+            if name == "mcon":
+                count += any(abs(x - source) < 0.01 for source in sources) and PROG_Y < y < PROG_Y + PROG_FINGER_WIDTH
+            else:
+                count += VSS_BAND_Y[0] < y < VSS_BAND_Y[1]
+        counts[name] = count
+
+    # A middle cell is fed from both spines, so it sees a quarter of the band.
+    band = hot("met3") * length / VSS_WIDTH / 4
+    stack = sum(hot(name) / count for name, count in counts.items())
+    return {"sl_ohm": sl_ohm, "vss_ohm": band + stack}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the tolfuse array GDS")
+    parser.add_argument("--output", default="build/gds/tolfuse_array.gds")
+    args = parser.parse_args()
+
+    layout, top = build()
+    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
+    layout.write(args.output)
+    bbox = top.bbox()
+    print(f"layout: wrote {args.output}, {bbox.width() / 1000:.2f} by {bbox.height() / 1000:.2f} um")
+    for name, value in wire_resistance().items():
+        print(f"layout: {name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
