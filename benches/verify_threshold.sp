@@ -9,12 +9,13 @@ Rv2v v2v_source v2v 50
 Vvccd vccd_source 0 pwl(0 0 100n {vccd})
 Rvccd vccd_source vccd 1
 
-* One verify read of row 2 with DIN 1 at 800 ns, after the control logic's power-on reset. Column 4 holds the bit under
-* test: its BL link is bisected against the reference and its BLB link is 200 ohm.
-* The other seven cells of the row are either all intact (the most SL current) or
-* all blown on the BL side, so their sense amplifiers resolve 0 in one case and 1 in
-* the other.
-Vrd rd_source 0 pwl(0 0 800n 0 801n {vccd} 821n {vccd} 822n 0)
+* Verify reads of row 2 every 300 ns from 800 ns, after the control logic's power-on
+* reset. The first read only sets up the history that every later read follows. Column 4
+* holds the bit under test: its BL link is searched with DIN 1 and its BLB link with
+* DIN 0. The other seven cells of the row are either all intact (the most SL current)
+* or all blown on the side that DIN selects, so their sense amplifiers resolve 0 in one
+* case and 1 in the other.
+Vrd rd_source 0 pulse(0 {vccd} 800n 1n 1n 20n 300n)
 Rrd rd_source rd 200
 Va4 a4_source 0 pwl(0 0 150n 0 151n {vccd})
 Ra4 a4_source a4 200
@@ -44,7 +45,7 @@ Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
 
-.param ri_r2c4a=8k ri_r2c4b=200
+.param ri_r2c4a=8.7k ri_r2c4b=200
 .param ri_r2c0a=150 ri_r2c0b=150
 .param ri_r2c1a=150 ri_r2c1b=150
 .param ri_r2c2a=150 ri_r2c2b=150
@@ -53,72 +54,185 @@ Cdout7 dout7 0 20f
 .param ri_r2c6a=150 ri_r2c6b=150
 .param ri_r2c7a=150 ri_r2c7b=150
 
-.tran 0.5n 920n 0 10n
+.tran 0.5n 20u 0 10n
 
 .control
 save v(dout4) v(vccd)
-* Bisect in log steps from 2.5 to 30 kohm until within 2 %, first with the rest of the row
-* intact. With the rest blown the search starts within 10 % of the first result, as the
-* two differ by little, and goes back to the whole range if the threshold is not there.
-* A threshold outside the whole range ends within 2 % of the end it lies beyond.
-* vectors made before the first run stay in the const plot across runs
+
+* One transient holds the whole search. It stops 50 ns before each read, the links are
+* set with alter on their Vset sources (1 V per kohm), DIN with alter on its PWL list,
+* and it resumes, so the netlist is parsed and the supplies come up once. Vectors made
+* before the first run stay in the const plot across the stops.
+let period = 300e-9
+let first = 800e-9
+let pw_vccd = @vvccd[pwl]
+let level_vccd = pw_vccd[3]
+let stop_at = first + period - 50e-9
+let reads = 0
+let last = 0
+let now = 0
+let edge_start = 0
+let edge_end = 0
+let decision = 0
+let broken = 0
 let low = 0
 let high = 0
-let middle = 0
-let middle_k = 0
-let last = 0
-let steps = 0
+let low_known = 0
+let high_known = 0
+let edge = 0
+let test = 0
+let test_k = 0
+let found = 0
 let r_kohm = 0
-let r_intact_kohm = 0
-let r_blown_kohm = 0
-let start_low = 0
-let start_high = 0
-* The other cells of the row are set with alter on their links' Vset sources (1 V per
-* kohm), and so is the link under test, so the netlist is parsed once.
-foreach case 0 1
-  if $case = 1
+let r_din1_intact_kohm = 0
+let r_din1_blown_kohm = 0
+let r_din0_blown_kohm = 0
+let r_din0_intact_kohm = 0
+
+* power up and read once with DIN 1
+stop when time > $&stop_at
+run
+
+* Four searches, each to 2 % in log steps over 2.5 to 30 kohm: DIN 1 with the rest of
+* the row intact, then blown, then DIN 0 with the rest blown, then intact. The first
+* starts on 5 to 15 kohm and each later one within 4 % of the one before, because the
+* cases and sides differ by a few percent. An end of the starting bracket is not known
+* to hold until a read has decided there, so a search that closes against an untested
+* end reads at that end, and goes on towards 2.5 or 30 kohm if the threshold lies
+* beyond it.
+foreach search 1 2 3 4
+
+  * set the case
+  if $search eq 2
     foreach c 0 1 2 3 5 6 7
       alter v.xdut.xarray.xlink_r2c{$c}a.vset dc = 50
       alter v.xdut.xarray.xlink_r2c{$c}b.vset dc = 0.2
     end
   end
-  let low = 2500
-  let high = 30000
-  if $case = 1
-    let low = r_intact_kohm * 1000 / 1.1
-    let high = r_intact_kohm * 1000 * 1.1
-  end
-  let start_low = low
-  let start_high = high
-  let steps = 0
-  while (high / low gt 1.02) & (steps lt 20)
-    let middle = sqrt(low * high)
-    let steps = steps + 1
-    let middle_k = middle / 1000
-    alter v.xdut.xarray.xlink_r2c4a.vset dc = $&middle_k
-    run
-    let last = length(v(dout4)) - 1
-    if v(dout4)[last] gt v(vccd)[last] / 2
-      let high = middle
-    else
-      let low = middle
+  if $search eq 3
+    foreach c 0 1 2 3 5 6 7
+      alter v.xdut.xarray.xlink_r2c{$c}a.vset dc = 0.2
+      alter v.xdut.xarray.xlink_r2c{$c}b.vset dc = 50
     end
-    * a bracket that never moved one of its ends held no threshold: search the whole range
-    if (high / low le 1.02) & ((low eq start_low) | (high eq start_high)) & (start_low gt 2500)
-      let low = 2500
-      let high = 30000
-      let start_low = low
-      let start_high = high
+    alter v.xdut.xarray.xlink_r2c4a.vset dc = 0.2
+    let now = time[length(time) - 1]
+    let edge_start = now + 5e-9
+    let edge_end = now + 6e-9
+    alter @vdin[pwl] = [ 0 0 150e-9 0 151e-9 $&level_vccd $&edge_start $&level_vccd $&edge_end 0 ]
+  end
+  if $search eq 4
+    foreach c 0 1 2 3 5 6 7
+      alter v.xdut.xarray.xlink_r2c{$c}a.vset dc = 0.15
+      alter v.xdut.xarray.xlink_r2c{$c}b.vset dc = 0.15
     end
   end
-  let r_kohm = sqrt(low * high) / 1000
-  if $case = 0
-    let r_intact_kohm = r_kohm
-    print r_intact_kohm
+
+  * set the starting bracket
+  if $search eq 1
+    let low = 5000
+    let high = 15000
   else
-    let r_blown_kohm = r_kohm
-    print r_blown_kohm
+    let low = found / 1.04
+    let high = found * 1.04
   end
+  let low_known = 0
+  let high_known = 0
+
+  while ((high / low gt 1.02) | (low_known eq 0) | (high_known eq 0)) & (reads lt 60)
+
+    * pick the next link value
+    let edge = 0
+    let test = sqrt(low * high)
+    if (high / low le 1.02) & (high_known eq 0)
+      let edge = 1
+      let test = high
+    end
+    if (high / low le 1.02) & (high_known eq 1) & (low_known eq 0)
+      let edge = -1
+      let test = low
+    end
+    let test_k = test / 1000
+    if $search lt 3
+      alter v.xdut.xarray.xlink_r2c4a.vset dc = $&test_k
+    else
+      alter v.xdut.xarray.xlink_r2c4b.vset dc = $&test_k
+    end
+
+    * read
+    let reads = reads + 1
+    let stop_at = first + (reads + 1) * period - 50e-9
+    delete all
+    stop when time > $&stop_at
+    resume
+
+    * decide, DOUT 1 when the link reads above the reference
+    let last = length(v(dout4)) - 1
+    let decision = v(dout4)[last] gt v(vccd)[last] / 2
+    if (v(dout4)[last] gt 0.2 * v(vccd)[last]) & (v(dout4)[last] lt 0.8 * v(vccd)[last])
+      let broken = 1
+    end
+    if decision
+      let high = test
+      let high_known = 1
+      if edge eq -1
+        let low = 2500
+        let low_known = 1
+      end
+    else
+      let low = test
+      let low_known = 1
+      if edge eq 1
+        let high = 30000
+        let high_known = 1
+      end
+    end
+
+    * the range ends hold by definition
+    if low le 2500
+      let low = 2500
+      let low_known = 1
+    end
+    if high ge 30000
+      let high = 30000
+      let high_known = 1
+    end
+  end
+
+  * keep the result
+  let found = sqrt(low * high)
+  if $search eq 1
+    let r_din1_intact_kohm = found / 1000
+  end
+  if $search eq 2
+    let r_din1_blown_kohm = found / 1000
+  end
+  if $search eq 3
+    let r_din0_blown_kohm = found / 1000
+  end
+  if $search eq 4
+    let r_din0_intact_kohm = found / 1000
+  end
+  if (high / low gt 1.02) | (low_known eq 0) | (high_known eq 0)
+    let broken = 1
+  end
+end
+
+* report every side and case, or fail the run
+print reads
+if broken eq 1
+  echo r_kohm = failed
+else
+  print r_din1_intact_kohm
+  print r_din1_blown_kohm
+  print r_din0_blown_kohm
+  print r_din0_intact_kohm
+  let r_kohm = r_din1_intact_kohm
+  print r_kohm
+  let r_kohm = r_din1_blown_kohm
+  print r_kohm
+  let r_kohm = r_din0_blown_kohm
+  print r_kohm
+  let r_kohm = r_din0_intact_kohm
   print r_kohm
 end
 .endc
