@@ -48,9 +48,10 @@ Cdout7 dout7 0 20f
 .param rb_r1c5a=3k tb_r2c6b=3u
 
 * This bench runs with a 100 fC charge tolerance, where the threshold benches use
-* 1 fC, to keep its 36 pulses and 78 reads within the CI time. Its reads compare
-* links of 50 kohm or 3 kohm against 120 to 200 ohm partners and the 8.7 kohm
-* reference, hundreds of millivolts from the latch's decision point.
+* 1 fC, to keep its 36 pulses and 78 reads within the CI time. At 100 fC the verify
+* threshold falls to about 5 kohm at tt (8.3 kohm at 1 fC), still above the 3 kohm
+* partly blown bit, and ngspice's truncation tolerance of 1 under XSPICE devices
+* holds it there; a tolerance of 7 broke the pattern (design notes).
 .option chgtol=1e-13 abstol=1e-10
 
 .tran 1n 140u 0 9n

@@ -38,12 +38,12 @@ XPDB_P PDB GATEB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33
 XPDB_N PDB GATEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * V2V presence detector
-* The load PMOS takes its gate from V2V, so it draws under 0.2 uA at 3.3 V once V2V is up.
-XDET_P DETR V2V VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XDET_N DETR V2V VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ trips at 0.9 to 1.45 V of V2V
-XDET_C VDD DETR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5   $ holds DETR at VDD on a fast VDD ramp
-XCLB_P CLAMPB DETR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XCLB_N CLAMPB DETR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* The load PMOS takes its gate from V2V, so it draws under 0.5 uA at 3.3 V once V2V is up.
+XDET_P DETR V2V VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ raises DETR within 20 ns of V2V falling at ss
+XDET_N DETR V2V VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ trips at 0.7 to 1.6 V of V2V
+XDET_C VDD DETR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9   $ outweighs the long load's gate, so DETR follows a VDD ramp
+XCLB_P CLAMPB DETR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ weak, so CLAMPB falls once DETR passes Vtn
+XCLB_N CLAMPB DETR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XCL_P CLAMP CLAMPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XCL_N CLAMP CLAMPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends tolfuse_pddrv

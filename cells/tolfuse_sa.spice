@@ -1,5 +1,5 @@
 * tolfuse sense amplifier
-.subckt tolfuse_sa BL BLB REF SWN SW1 SW0 SAE DLAT DOUT V2V VCCD VSS
+.subckt tolfuse_sa BL BLB REF SWN SW1 SW0 SAE DIS DLAT DOUT V2V VCCD VSS
 
 * input switches
 XNSWNP BL SWN INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5   $ settles the hold capacitor at slowp_cold
@@ -15,6 +15,13 @@ XNSW0N REF SW0 INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5
 * REF carries eight of them while a bitline carries one.
 XCHOLDP INP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCHOLDN INN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* hold capacitor clear
+* Ground both held inputs whenever the bitlines are discharged. Otherwise the
+* last read's 0.9 V stays on them and is dumped through the next row's intact
+* link when the switches close.
+XNCLRP INP DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3   $ clears 200 fF in a few ns
+XNCLRN INN DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * enable inverter
 XPSAEB SAEB SAE V2V V2V sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5

@@ -124,6 +124,76 @@ Slow read at ss
    row tail's 200 fF capacitor had to charge before RDROW could rise. A NAND request latch,
    a 50 fF tail capacitor and trimmed delay stages bring it to 44.4 ns.
 
+Drawn array
+-----------
+
+Link size
+   The link is a res_generic_po strip, 2.5 um wide and 6.72 um long, with a head of 10 by
+   5 contacts at each end. It must stay within 120 to 200 ohm, contacts included, at every
+   corner from -40 to 125 C. Sign-off simulates the kit's combined models, in which the
+   strip is
+
+       R = sw_rp1 * l / (w - 4 * sw_polycd - 0.056 um), tc1 8.916e-4, tc2 8.443e-7 from 27 C
+
+   with sw_rp1 of 42.1 (resistors low), 48.2 and 55.6 ohm per square (resistors high) and
+   sw_polycd of -5.5 nm (ff), 0 and +5.5 nm (ss). The strip is therefore narrowed by
+   0.034 um at ff, 0.056 um at tt and 0.078 um at ss. A contact to poly (mrcp1) is 61.3,
+   145.3 and 213.9 ohm with tc1 1.249e-3 and tc2 -6.647e-6 from 30 C, so 53.9 ohm at ff
+   and -40 C and 226.4 ohm at ss and 125 C.
+
+   The sheet and the temperature alone span 1.53 from ff at -40 C to ss at 125 C, which
+   leaves little of the window's 1.67 for the width term and the heads. A wide strip
+   shrinks the width term and holds many contacts. A head is not rcp1 divided by its
+   contacts, because its rows are fed through the head's own poly: with rows 0.34 um
+   apart across a 3.4 um head each step is 0.1 square, about 6 ohm at ss and 125 C,
+   against 22.6 ohm for a row of ten contacts. The head is taken as a ladder, 0.285 um of
+   poly from the body to the first row and then five rows of ten contacts joined by
+   0.34 um steps. A head is then 6.4 ohm at ff and -40 C and 14.5 ohm at ss and 125 C,
+   where 50 contacts in parallel would give 1.1 and 4.5 ohm. The body length sets both
+   ends equally far inside the window:
+
+   ==================  ===========  ============  ===========  ===========
+   Corner              Body, -40 C  Heads, -40 C  Link, -40 C  Link, 125 C
+   ==================  ===========  ============  ===========  ===========
+   ff (res low)        108.3        12.9          121.2        140.8
+   tt, skewed          125.1        19.3          144.4        167.9
+   ss (res high)       145.6        24.8          170.4        198.1
+   ==================  ===========  ============  ===========  ===========
+
+   All values are in ohm. The link lies 1.0 % inside each end of the window. A 4 um strip
+   with 12 by 4 contacts would leave 1.6 % at the cost of a wider cell. The bench
+   ``array_links`` on the extracted array gives the same figures. The blow current and
+   time of a 2.5 um strip are not modelled by the kit, so the bench link model's 5 mA for
+   1 us stays an assumption, and a strip this wide can be expected to need more.
+
+Link sized from the kit's older corner files
+   The first link (1.5 by 4.3 um, 7 by 4 contacts a head) was sized from the sheet and
+   narrowing in the kit's ``r+c`` corner files and gave 200.35 ohm at ss and 125 C
+   (``array_links`` at ss, extracted). Sign-off simulates the combined models, whose
+   resistors-high sheet is 55.6 ohm per square against 53.5. The link was resized against
+   the combined models.
+
+Contact heads counted as parallel contacts
+   The second link (2.5 by 7.45 um, 10 by 5 contacts) met the row at 122.2 to 196.4 ohm
+   (``array_links`` at ff and ss, extracted) with each head taken as rcp1 over 50. The
+   ladder of the head's own poly adds 5 to 10 ohm a head, which would put ss at 125 C
+   near 217 ohm. The bench now builds each head as that ladder from the kit's mrcp1 and
+   res_generic_po at the corner, a test holds its rows, columns and pitch to the drawn
+   contacts, and the body was shortened to 6.72 um.
+
+Overlapping vias on the VSS spines
+   The first DRC run failed via.2 and via.1a in both KLayout and Magic where the via
+   arrays of the dummy rows and of the corner dummies overlapped on the spines. The dummy
+   rows now reach the spines through the corner dummies' vias alone.
+
+Array larger than the wire estimate
+   The cell is 19.7 by 13.4 um and the array, with its dummy ring, spines and tap ring,
+   168.6 by 81.0 um, against the 12 by 14 um pitch that the top level's wire estimate
+   assumed. Each 32 um program NMOS takes 5 um across in four fingers, and a link head
+   3.4 um. SL is therefore 168 um long, 3.18 ohm end to end at the kit's highest sheet
+   and 125 C (against 2.5 ohm estimated), and BL 81 um. The top level now takes its SL
+   and VSS resistors from the drawing, and the extraction gives BL and BLB 20.2 fF each.
+
 Testbenches
 -----------
 

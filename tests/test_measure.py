@@ -60,9 +60,20 @@ def test_sample_words_bit_order():
 
 def test_expected_reads_checkerboard():
     words = measure.expected_reads(0)
-    assert words[:3] == [0xAA, 0x55, 0xAA]
-    assert words[3:6] == [0x55, 0xAA, 0x55]
-    assert measure.expected_reads(1)[:3] == [0x55, 0xAA, 0x55]
+    assert len(words) == 12
+    assert words[:4] == [0xAA, 0x55, 0xAA, 0x55]
+    assert words[8:] == [0xAA, 0x55, 0xAA, 0x55]
+    assert measure.expected_reads(1)[:2] == [0xAA, 0x55]
+    assert measure.expected_reads(1)[8:] == [0xAA, 0x55, 0xAA, 0x55]
+
+
+def test_read_order_every_dout_changes():
+    words = measure.expected_reads(0) + measure.expected_reads(1)
+    assert all(a ^ b == 0xFF for a, b in zip(words, words[1:]))
+    for order in measure.READ_ORDER:
+        normal = [row for row, mode in order if mode == "normal"]
+        assert sorted(normal) == [0, 1, 2, 3]
+        assert [mode for _, mode in order[-4:]] == ["normal"] * 4
 
 
 def test_count_errors():
@@ -95,9 +106,9 @@ def test_load_table_missing_and_garbled(tmp_path):
         measure.load_table(path)
 
 
-def write_log(path, pattern=0xC5A36E19, flagged=(13,), reads=None, end=True):
+def write_log(path, pattern=0xC5A36E19, flagged=(13,), retried=(22,), reads=None, end=True):
     lines = [f"pattern {pattern:08x}"]
-    lines += [f"bit {bit} pulses {4 if bit in flagged else 1} flag {int(bit in flagged)}" for bit in range(32)]
+    lines += [f"bit {bit} pulses {4 if bit in flagged else 2 if bit in retried else 1} flag {int(bit in flagged)}" for bit in range(32)]
     for row in range(4):
         word = (pattern >> (8 * row)) & 0xFF
         good = sum(1 << column for column in range(8) if 8 * row + column not in flagged)
@@ -113,19 +124,37 @@ def write_log(path, pattern=0xC5A36E19, flagged=(13,), reads=None, end=True):
 def test_write_read_clean_log(tmp_path):
     path = tmp_path / "write_read.txt"
     write_log(path)
-    assert measure.write_read_errors(*measure.write_read_log(path), {13}) == 0
+    assert measure.write_read_errors(*measure.write_read_log(path), {13}, {22}) == 0
+
+
+def test_write_read_counts_wrong_pulses(tmp_path):
+    path = tmp_path / "write_read.txt"
+
+    # retried bit blown by its first pulse
+    write_log(path, retried=())
+    assert measure.write_read_errors(*measure.write_read_log(path), {13}, {22}) == 1
+
+    # another bit retried where bit 22 is expected
+    write_log(path, retried=(5,))
+    assert measure.write_read_errors(*measure.write_read_log(path), {13}, {22}) == 2
+
+    # flagged bit given up after three pulses
+    write_log(path)
+    text = path.read_text().replace("bit 13 pulses 4 flag 1", "bit 13 pulses 3 flag 1")
+    path.write_text(text)
+    assert measure.write_read_errors(*measure.write_read_log(path), {13}, {22}) == 1
 
 
 def test_write_read_counts_wrong_bits_and_flags(tmp_path):
     path = tmp_path / "write_read.txt"
     write_log(path, reads={(1, "normal"): 0x6E ^ 0x03})
-    assert measure.write_read_errors(*measure.write_read_log(path), {13}) == 2
+    assert measure.write_read_errors(*measure.write_read_log(path), {13}, {22}) == 2
     write_log(path, flagged=())
     pattern, bits, reads = measure.write_read_log(path)
-    # bit 13 unflagged and verifying good is two wrong reads and one wrong flag
-    assert measure.write_read_errors(pattern, bits, reads, {13}) == 2
+    # bit 13 unflagged after one pulse and verifying good: one wrong read, flag and pulse count
+    assert measure.write_read_errors(pattern, bits, reads, {13}, {22}) == 3
     write_log(path, flagged=(13, 22))
-    assert measure.write_read_errors(*measure.write_read_log(path), {13}) == 2
+    assert measure.write_read_errors(*measure.write_read_log(path), {13}, {22}) == 3
 
 
 def test_write_read_unfinished_and_garbled(tmp_path):
@@ -138,6 +167,84 @@ def test_write_read_unfinished_and_garbled(tmp_path):
         measure.write_read_log(path)
     with pytest.raises(measure.MeasureError, match="no tester log"):
         measure.write_read_log(tmp_path / "absent.txt")
+
+
+READ_PERIOD = 200e-9
+
+
+def read_bench_table(path, delays=None, words=None, peaks=None, reads=24, drop=None):
+    """A read.dat with one RD pulse every 200 ns, DOUT edges at delays after RD and a link current pulse per read."""
+    time = np.arange(0, 800e-9 + reads * READ_PERIOD, 0.5e-9)
+    starts = [800e-9 + index * READ_PERIOD for index in range(reads)]
+    rd = ramp_wave(time, [edge for start in starts for edge in (start, start + 20e-9)])
+    words = words or (measure.expected_reads(0) + measure.expected_reads(1))[:reads]
+    delays = delays or [30e-9] * reads
+    peaks = peaks or [100e-6] * reads
+    columns = {"time": time, "v(rd)": rd}
+    for bit in range(8):
+        edges, level = [], 0
+        for start, word, delay in zip(starts, words, delays):
+            if (word >> bit) & 1 != level:
+                edges.append(start + delay)
+                level ^= 1
+        columns[f"v(dout{bit})"] = ramp_wave(time, edges)
+    for row in range(4):
+        for column in range(8):
+            for side in "ab":
+                values = np.zeros_like(time)
+                if (row, column, side) == (2, 5, "b"):
+                    for start, peak in zip(starts, peaks):
+                        values[np.argmin(np.abs(time - start - 40e-9))] = peak
+                columns[f"v(xdut.xarray.xlink_r{row}c{column}{side}.imon)"] = values
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{columns[name][index]:.6e}" for name in names) for index in range(len(time))) + "\n")
+
+
+def test_read_bench_known_answer(tmp_path):
+    delays = [30e-9] * 24
+    delays[9] = 41e-9
+    peaks = [100e-6] * 24
+    peaks[10] = 240e-6
+    read_bench_table(tmp_path / "read.dat", delays=delays, peaks=peaks)
+    errors, access, peak, per_read = measure.read_bench(tmp_path, VCCD)
+    assert errors == 0
+    assert access == pytest.approx(41e-9, abs=0.2e-9)
+    assert peak == pytest.approx(240e-6)
+    assert per_read[10] == pytest.approx(240e-6) and per_read[9] == pytest.approx(100e-6)
+
+
+def test_read_bench_worst_in_either_half(tmp_path):
+    delays = [30e-9] * 24
+    delays[20] = 55e-9
+    peaks = [100e-6] * 24
+    peaks[3] = 180e-6
+    peaks[21] = 120e-6
+    read_bench_table(tmp_path / "read.dat", delays=delays, peaks=peaks)
+    _, access, peak, _ = measure.read_bench(tmp_path, VCCD)
+    assert access == pytest.approx(55e-9, abs=0.2e-9)
+    assert peak == pytest.approx(180e-6)
+
+
+def test_read_bench_counts_wrong_bits(tmp_path):
+    words = measure.expected_reads(0) + measure.expected_reads(1)
+    words[11] ^= 0x81
+    read_bench_table(tmp_path / "read.dat", words=words)
+    errors, _, _, _ = measure.read_bench(tmp_path, VCCD)
+    assert errors == 2
+
+
+def test_read_bench_missing_read_or_link(tmp_path):
+    read_bench_table(tmp_path / "read.dat", reads=23)
+    with pytest.raises(measure.MeasureError, match="23 reads found"):
+        measure.read_bench(tmp_path, VCCD)
+    read_bench_table(tmp_path / "read.dat", drop="v(xdut.xarray.xlink_r1c1a.imon)")
+    with pytest.raises(measure.MeasureError, match="63 link currents"):
+        measure.read_bench(tmp_path, VCCD)
+    read_bench_table(tmp_path / "read.dat", drop="v(dout3)")
+    with pytest.raises(measure.MeasureError, match="no vector dout3"):
+        measure.read_bench(tmp_path, VCCD)
 
 
 def test_command_line_fails_without_data(tmp_path):

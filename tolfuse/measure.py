@@ -96,13 +96,25 @@ def checkerboard(row, inverse):
     return word
 
 
+# Read bench order, checkerboard then inverse: verify reads with the DIN order swapped
+# from row to row, so that every DOUT changes at every read, then the four rows back
+# to back in normal mode.
+READ_ORDER = (
+    ((0, "verify1"), (0, "verify0"), (1, "verify0"), (1, "verify1"),
+     (2, "verify1"), (2, "verify0"), (3, "verify0"), (3, "verify1"),
+     (0, "normal"), (1, "normal"), (2, "normal"), (3, "normal")),
+    ((0, "verify0"), (0, "verify1"), (1, "verify1"), (1, "verify0"),
+     (2, "verify0"), (2, "verify1"), (3, "verify1"), (3, "verify0"),
+     (3, "normal"), (2, "normal"), (1, "normal"), (0, "normal")),
+)
+
+
 def expected_reads(inverse):
-    """DOUT words of the read bench in the order it reads them."""
+    """DOUT words of one pattern's reads in the order the read bench makes them."""
     words = []
-    for row in range(ROWS):
+    for row, mode in READ_ORDER[inverse]:
         pattern = checkerboard(row, inverse)
-        for mode in READ_MODES:
-            words.append(pattern ^ 0xFF if mode == "verify0" else pattern)
+        words.append(pattern ^ 0xFF if mode == "verify0" else pattern)
     return words
 
 
@@ -112,25 +124,44 @@ def count_errors(found, wanted):
     return sum(bin(a ^ b).count("1") for a, b in zip(found, wanted))
 
 
+def read_peaks(time, links, starts, end):
+    """Peak link current (A) in each read, from its RD edge to the next one (the last to end)."""
+    current = np.max(np.abs(np.vstack(links)), axis=0)
+    peaks = []
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < len(starts) else end
+        inside = (time >= start) & (time < stop)
+        if not np.any(inside):
+            raise MeasureError(f"no sample in the read at {start * 1e9:.1f} ns")
+        peaks.append(float(np.max(current[inside])))
+    return peaks
+
+
 def read_bench(folder, vccd):
-    """errors, access time (s) and peak link current (A) over both pattern runs."""
-    errors, worst, peak = 0, 0.0, 0.0
-    for inverse, name in ((0, "read_checker.dat"), (1, "read_inverse.dat")):
-        path = Path(folder) / name
-        table = load_table(path)
-        time = need(table, "time", path)
-        douts = [need(table, f"dout{bit}", path) for bit in range(COLUMNS)]
-        starts = strobes(time, need(table, "rd", path), vccd / 2)
-        errors += count_errors(sample_words(time, douts, starts, vccd / 2, time[-1]), expected_reads(inverse))
-        delay, count = access_time(time, douts, starts[1:], vccd / 2, time[-1])
-        if count == 0:
-            raise MeasureError(f"{path}: no DOUT edge to time")
-        worst = max(worst, delay)
-        links = [values for key, values in table.items() if key.endswith(".imon")]
-        if len(links) != 2 * ROWS * COLUMNS:
-            raise MeasureError(f"{path}: {len(links)} link currents, {2 * ROWS * COLUMNS} expected")
-        peak = max(peak, max(float(np.max(np.abs(values))) for values in links))
-    return errors, worst, peak
+    """errors, access time (s), peak link current (A) and per-read peaks of the read bench."""
+    path = Path(folder) / "read.dat"
+    table = load_table(path)
+    time = need(table, "time", path)
+    douts = [need(table, f"dout{bit}", path) for bit in range(COLUMNS)]
+    starts = strobes(time, need(table, "rd", path), vccd / 2)
+    wanted = expected_reads(0) + expected_reads(1)
+    if len(starts) != len(wanted):
+        raise MeasureError(f"{path}: {len(starts)} reads found, {len(wanted)} expected")
+    errors = count_errors(sample_words(time, douts, starts, vccd / 2, time[-1]), wanted)
+
+    # time every read but the first, whose DOUT may already hold its word
+    worst, count = access_time(time, douts, starts[1:], vccd / 2, time[-1])
+    if count < COLUMNS * (len(starts) - 1):
+        print(f"measure: {count} DOUT edges, {COLUMNS * (len(starts) - 1)} expected", file=sys.stderr)
+    if count == 0:
+        raise MeasureError(f"{path}: no DOUT edge to time")
+
+    links = [values for key, values in table.items() if key.endswith(".imon")]
+    if len(links) != 2 * ROWS * COLUMNS:
+        raise MeasureError(f"{path}: {len(links)} link currents, {2 * ROWS * COLUMNS} expected")
+    peaks = read_peaks(time, links, starts, time[-1])
+    peak = max(float(np.max(np.abs(values))) for values in links)
+    return errors, worst, peak, peaks
 
 
 def write_read_log(path):
@@ -160,9 +191,16 @@ def write_read_log(path):
     return pattern, bits, reads
 
 
-def write_read_errors(pattern, bits, reads, flagged):
-    """Wrong final bits in every read mode, plus wrong flags. Bits in flagged must end flagged and fail verify."""
+def write_read_errors(pattern, bits, reads, flagged, retried=()):
+    """Wrong final bits in every read mode, wrong flags and wrong pulse counts.
+
+    Bits in flagged must end flagged after four pulses and fail verify, bits in retried
+    must take two pulses, and every other bit one.
+    """
     errors = sum(1 for bit, (_, flag) in bits.items() if flag != (bit in flagged))
+    for bit, (pulses, _) in bits.items():
+        wanted = 4 if bit in flagged else 2 if bit in retried else 1
+        errors += pulses != wanted
     for row in range(ROWS):
         word = (pattern >> (8 * row)) & 0xFF
         good = sum(1 << column for column in range(COLUMNS) if 8 * row + column not in flagged)
@@ -177,21 +215,26 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vccd", type=float, default=float(os.environ.get("SIGNOFF_VCCD", "0") or 0))
     parser.add_argument("--flagged", default="13", help="bits that must end flagged, with commas")
+    parser.add_argument("--retried", default="22", help="bits that must take a second pulse, with commas")
     args = parser.parse_args(argv)
     try:
         if args.bench == "read":
             if args.vccd <= 0:
                 raise MeasureError("VCCD is not set (SIGNOFF_VCCD or --vccd)")
             print(f"measure: read bench in {args.folder}", file=sys.stderr)
-            errors, access, peak = read_bench(args.folder, args.vccd)
+            errors, access, peak, peaks = read_bench(args.folder, args.vccd)
+            for inverse, name in ((0, "checkerboard"), (1, "inverse")):
+                for (row, mode), value in zip(READ_ORDER[inverse], peaks[inverse * len(READ_ORDER[0]):]):
+                    print(f"measure: {name} row {row} {mode}: peak link current {value * 1e6:.1f} uA", file=sys.stderr)
             print(f"errors = {errors}")
             print(f"t_access_ns = {access * 1e9:.3f}")
             print(f"i_link_peak_ua = {peak * 1e6:.3f}")
         else:
             print(f"measure: write-read log in {args.folder}", file=sys.stderr)
             flagged = {int(word) for word in args.flagged.split(",") if word}
+            retried = {int(word) for word in args.retried.split(",") if word}
             pattern, bits, reads = write_read_log(Path(args.folder) / "write_read.txt")
-            print(f"errors = {write_read_errors(pattern, bits, reads, flagged)}")
+            print(f"errors = {write_read_errors(pattern, bits, reads, flagged, retried)}")
             print(f"pulses_total = {sum(pulses for pulses, _ in bits.values())}")
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)

@@ -57,14 +57,14 @@ rrefret refret sl 75
 * column 0 under test
 xload bl blb loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
 xref ref refret loadref_b v2v 0 tolfuse_ref
-xsa bl blb ref swn sw1 sw0 sae dlat dout v2v vccd 0 tolfuse_sa
+xsa bl blb ref swn sw1 sw0 sae dis dlat dout v2v vccd 0 tolfuse_sa
 cdout dout 0 20f
 
 * Columns 1 to 7 hold 20 kohm on alternate sides, so their sense amplifiers
 * resolve both ways on the shared REF. Their unselected cells are lumped
 * into the wire capacitance.
 xload1 bl1 blb1 loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xsa1 bl1 blb1 ref swn sw1 sw0 sae dlat dout1 v2v vccd 0 tolfuse_sa
+xsa1 bl1 blb1 ref swn sw1 sw0 sae dis dlat dout1 v2v vccd 0 tolfuse_sa
 xreadl1 bl1 rwl la1 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xreadr1 blb1 rwl lb1 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 rlinkl1 la1 sl 20k
@@ -74,7 +74,7 @@ cwirer1 blb1 0 50f
 cdout1 dout1 0 20f
 
 xload2 bl2 blb2 loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xsa2 bl2 blb2 ref swn sw1 sw0 sae dlat dout2 v2v vccd 0 tolfuse_sa
+xsa2 bl2 blb2 ref swn sw1 sw0 sae dis dlat dout2 v2v vccd 0 tolfuse_sa
 xreadl2 bl2 rwl la2 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xreadr2 blb2 rwl lb2 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 rlinkl2 la2 sl {rintact}
@@ -84,7 +84,7 @@ cwirer2 blb2 0 50f
 cdout2 dout2 0 20f
 
 xload3 bl3 blb3 loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xsa3 bl3 blb3 ref swn sw1 sw0 sae dlat dout3 v2v vccd 0 tolfuse_sa
+xsa3 bl3 blb3 ref swn sw1 sw0 sae dis dlat dout3 v2v vccd 0 tolfuse_sa
 xreadl3 bl3 rwl la3 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xreadr3 blb3 rwl lb3 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 rlinkl3 la3 sl 20k
@@ -94,7 +94,7 @@ cwirer3 blb3 0 50f
 cdout3 dout3 0 20f
 
 xload4 bl4 blb4 loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xsa4 bl4 blb4 ref swn sw1 sw0 sae dlat dout4 v2v vccd 0 tolfuse_sa
+xsa4 bl4 blb4 ref swn sw1 sw0 sae dis dlat dout4 v2v vccd 0 tolfuse_sa
 xreadl4 bl4 rwl la4 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xreadr4 blb4 rwl lb4 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 rlinkl4 la4 sl {rintact}
@@ -104,7 +104,7 @@ cwirer4 blb4 0 50f
 cdout4 dout4 0 20f
 
 xload5 bl5 blb5 loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xsa5 bl5 blb5 ref swn sw1 sw0 sae dlat dout5 v2v vccd 0 tolfuse_sa
+xsa5 bl5 blb5 ref swn sw1 sw0 sae dis dlat dout5 v2v vccd 0 tolfuse_sa
 xreadl5 bl5 rwl la5 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xreadr5 blb5 rwl lb5 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 rlinkl5 la5 sl 20k
@@ -114,7 +114,7 @@ cwirer5 blb5 0 50f
 cdout5 dout5 0 20f
 
 xload6 bl6 blb6 loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xsa6 bl6 blb6 ref swn sw1 sw0 sae dlat dout6 v2v vccd 0 tolfuse_sa
+xsa6 bl6 blb6 ref swn sw1 sw0 sae dis dlat dout6 v2v vccd 0 tolfuse_sa
 xreadl6 bl6 rwl la6 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xreadr6 blb6 rwl lb6 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 rlinkl6 la6 sl {rintact}
@@ -124,7 +124,7 @@ cwirer6 blb6 0 50f
 cdout6 dout6 0 20f
 
 xload7 bl7 blb7 loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xsa7 bl7 blb7 ref swn sw1 sw0 sae dlat dout7 v2v vccd 0 tolfuse_sa
+xsa7 bl7 blb7 ref swn sw1 sw0 sae dis dlat dout7 v2v vccd 0 tolfuse_sa
 xreadl7 bl7 rwl la7 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 xreadr7 blb7 rwl lb7 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 rlinkl7 la7 sl 20k
