@@ -95,6 +95,29 @@ Normal-read threshold that followed the simulator's tolerances
    that were added between the latch outputs and the output latch's write stacks at the same
    time, to make the latch outputs' loads independent of the held data, were kept.
 
+Held inputs dumped into the next row
+   The four rows read back to back in normal mode, as at power-up, gave a peak link
+   current of 239 uA at ff against 214 uA for a normal read that follows verify reads
+   (``read`` at ff, schematic array, with the sense amplifier of the first cut). The
+   200 fF hold capacitors kept the previous read's bitline voltage (about 0.95 V on the
+   blown side), and the input switches closed on them as the loads turned on, so their
+   charge went out through the next row's intact link. Each sense amplifier now has two
+   1 um NMOS that ground INP and INN while DIS is high, so the held inputs start every
+   read at 0 V like the bitlines. The same bench then gave 147 uA at ff, with every
+   normal read between 146 and 147 uA, and the access time moved from 22.21 to 22.27 ns
+   (``read`` at ff, schematic array).
+
+Read bench time
+   The read bench took 2.1 minutes at tt on a quiet machine in two transients. It now
+   reads the checkerboard and, after ``alter`` on every link in a stopped transient, the
+   inverse in one transient of 5.5 us, and the back-to-back normal reads replace the
+   normal read of each row, so the bench still makes 24 reads. It took 1.8 to 1.9 minutes
+   at ff and slowp_cold. Of its 7279 timepoints at ff, about 250 of each read's 300 fall
+   in the 40 ns after RD, so a longer step between reads saves little. A charge tolerance
+   of 10 fC in place of 1 fC cut the run to 1.25 minutes with the same errors and a link
+   current within 0.2 % (147.26 against 147.43 uA), but it raised the charge-dump peak of
+   the old sense amplifier from 239 to 248 uA, so the bench keeps 1 fC.
+
 Control logic
 -------------
 
@@ -123,6 +146,48 @@ Slow read at ss
    RD to DLAT falling was 56 ns at ss. The request latch had three PMOS in series, and the
    row tail's 200 fF capacitor had to charge before RDROW could rise. A NAND request latch,
    a 50 fF tail capacitor and trimmed delay stages bring it to 44.4 ns.
+
+Power and supplies
+------------------
+
+Program pulse at power-up after a power loss in mid-pulse
+   With the falling supplies added to ``power_up``, VDD falling first during a program
+   pulse and then coming back first, 1.1 us later and with V2V still absent, started a
+   program pulse of up to 2.6 mA in the link addressed before (``power_up`` at tt,
+   schematic array). VDD had fallen with the level shifters and gate drivers in their
+   program state, and their gates were left up to 0.4 V off ground. On the next VDD ramp
+   the V2V-absent detector node (DETR) rose only to half of VDD, because the gate of its
+   long load PMOS held it back, so CLAMPB sat at mid-rail and lost the race with the gate
+   drivers. The coupling capacitor on DETR was made four times larger (4 um by 4 um) and
+   the CLAMPB inverter skewed to a low trip (NMOS 2 um, PMOS 0.42 um by 1 um), in the row
+   and the PD drivers. The same case then stayed below 0.3 uA.
+
+Charge of a program pulse's edges in the neighbouring links
+   The first falling-supply runs reported 211 to 294 uA in links of the addressed row
+   and column (``power_up`` at tt and ff, schematic array). They are 1 to 2 ns spikes at
+   the start and the end of each pulse, when SL and PD swing by several volts and the
+   LA and LB nodes of the other cells on them charge and discharge through their links.
+   Every program pulse makes them. The bench now leaves the links of the addressed row
+   and column out of its peak from 20 ns before to 50 ns after each edge of the pulse,
+   and outside those windows they stayed below 46 uA at ff.
+
+Power-up bench step
+   A maximum step of a quarter of the ramp, in place of a tenth, gave a single timepoint
+   during a VCCD fall at which two address latches that were held closed read 1, and a
+   9 mA pulse in an unaddressed cell (``power_up`` at tt, extracted array, scratch run of
+   the bench's deck). The next timepoint was back to the held values. The same case with
+   a tenth of the ramp showed nothing, so the bench keeps a tenth.
+
+Program pulse not ended by a fast V2V drop at ss
+   At ss, V2V falling first in 100 ns during a program pulse ended the pulse 22 ns after
+   V2V had reached 0 V, past the bench's 20 ns, and the addressed link kept 5.4 mA
+   (``power_up`` at ss, extracted array). DETR starts to rise only once V2V is below the
+   detector NMOS's threshold, and the long load PMOS then charged it at about 12 mV/ns at
+   2.7 V and 125 C. The load PMOS was shortened from 20 um to 10 um and the CLAMPB NMOS
+   widened from 2 um to 4 um. The same case then stayed at 21 uA at ss, and at slown_cold
+   the clamps trip at 1.54 to 1.56 V of V2V on a 2 us fall, below the lowest V2V of 1.8 V,
+   and every program pulse of the bench still started (``power_up`` at ss and slown_cold,
+   extracted array).
 
 Drawn array
 -----------
@@ -218,8 +283,8 @@ Time reversal in the write-read tester
 CI time of the write-read bench
    With a 1 fC charge tolerance, ``write_read`` was on course for about 65 minutes a corner on a loaded
    machine, beyond the bench's time-out. It runs at 100 fC instead (25 to 39 minutes a
-   corner in the CI run), which its reads can afford because every one of them compares
-   signals more than 150 mV apart. The slow ramps of ``power_up`` were shortened from 5 us
+   corner in the CI run). The claim that its reads can afford that because they compare
+   signals far apart did not hold (see the write-read tolerance note below). The slow ramps of ``power_up`` were shortened from 5 us
    to 2 us, still four times the power-on reset.
 
 CI over its time with the default solver
@@ -284,3 +349,47 @@ Verify reads near the threshold that do not decide monotonically
    8.18 kohm at slowp_cold. The rows' margins (6.66 kohm against 5 kohm at worst) are far
    wider.
 
+Threshold decisions on the first read after power-up
+   Every bisection step of ``normal_threshold`` and ``verify_threshold`` started a new
+   transient, so every decision was the first read after power-up, with the held inputs,
+   REF and the reference return at 0 V, while in use a read follows other reads. Both
+   benches now run one transient with a read every 300 ns from 800 ns. The transient
+   stops 50 ns before each read, the links under test are changed with ``alter`` on their
+   Vset sources and DIN with ``alter`` on its PWL list, and it resumes. The first read only
+   sets up the history. The normal search decides the BL side (row 3, column 7) and the
+   BLB side (column 6) in the same reads; its second step splits at 234 ohm, because most
+   thresholds lie just above the partner. The verify search runs DIN 1 and DIN 0, each
+   with the rest of row 2 intact and blown, and each later case starts within 4 % of the
+   one before. A 1 kohm partner on both sides gave 1.006 kohm on both (scratch run at tt,
+   schematic), which checks the bisection and the BLB polarity. A run costs about 0.3 to
+   0.75 minute (normal) and 1.0 to 1.8 minutes (verify), because each read of the whole
+   macro costs 3.5 to 4.5 s at the 1 fC tolerance and the power-up only about 6 s.
+
+Write-read tolerance margin
+   ``verify_threshold`` run at other charge tolerances (scratch configurations, schematic)
+   gave 5.0 to 5.2 kohm at tt and 7.5 to 7.7 kohm at ff at the 100 fC of ``write_read``,
+   against 8.2 to 8.3 and 6.8 kohm at 1 fC, and 8.6 to 29.9 kohm at tt at 1 pC. So
+   ``write_read``'s partly blown bit (3 kohm) fails verify at 100 fC with a margin of 5.0
+   against 3 kohm at tt, far less than the earlier note assumed. A looser tolerance is
+   not safe. That bench also runs at a truncation tolerance of 1, which ngspice sets for
+   the whole circuit whenever an XSPICE device is present; ``set xtrtol=7`` cut a tt run
+   from 849 s to 519 s but gave 4 errors (bits 2 and 4 took two pulses, and bit 22 passed
+   verify after one pulse with its link still intact), so it was dropped. A verify search
+   at the bench's own tolerances was not run.
+
+Write-read CPU time not reduced
+   A tester time unit of 100 ns, with the sequencer clock at 5 MHz, a 2 us pulse of 10
+   cycles and the largest analog step raised from 9 to 90 ns, gave no saving (about 13 s
+   a program-verify cycle against 12.5 s, scratch run at tt, schematic). Of about 720
+   timepoints a cycle the two verify reads take about 440, the PGM edges and the blow
+   about 170 and the quiet stretches only about 100, so the plan's longer quiet steps
+   cannot bring the bench to 6 minutes. The tester was left as it was.
+
+Simulator settings tried for CPU time
+   On the extracted array, a verify search at tt spends 71 % of its transient time in
+   device evaluation, 16 % in factorisation and 6.5 s in the parse (8469 equations,
+   ``acct`` statistics). ``bypass=1`` gave the same thresholds and no saving. The 64 bench
+   links cost about 3 % of an iteration, so the link model was left as it is.
+   ``trtol=14`` made reads about 40 % cheaper, but moved the verify threshold by 16 % at
+   ss and 8 % at ff and the normal threshold by 3.4 % at slowp_cold, so it was dropped
+   (scratch runs on the same cells in both runs).

@@ -124,3 +124,105 @@ Second review
      - VFY is captured at the rising edge of RD with A and DIN, and the sequencer drives
        it with the same timing.
      - ``tolfuse_ctrl`` block bench, ``write_read``. Met in the ``tolfuse_ctrl`` block bench at every corner (scratch run). VFY is held by the same latch as A and DIN.
+
+Review of the first circuit and of the drawn array
+--------------------------------------------------
+
+The first circuit was reviewed by reading its netlists and benches and by short runs of
+the whole macro outside CI. The plan's new parts (drawn array, model, sequencer, falling
+supplies, CI budget) were reviewed by hand against the plan and the project's files.
+Figures marked "extracted" come from the models configuration with the array simulated
+from its extraction, in the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 15
+     - A 0.4 um link cannot meet 120 to 200 ohm: the kit's width correction and sheet span
+       1.67 over the corners before the contact heads, which add rcp1 (54 to 226 ohm a
+       contact) over the contacts.
+     - serious
+     - The link is 2.5 by 6.72 um with 10 by 5 contacts a head, sized by the hand
+       calculation in the design notes, which holds the width correction and treats each
+       head as a ladder of contact rows fed through the head's own poly.
+     - ``link_resistance`` in ``signoff/tolfuse_array.toml``, every link at every corner,
+       also at -40 and 125 C. Met: 121.2 ohm (ff, -40 C) to 198.1 ohm (ss, 125 C),
+       extracted, and a test holds the bench's contact count to the drawn one.
+   * - 16
+     - CI on 2 cores: 186 to 217 CPU-minutes of benches, plus the new parts, comes near
+       CI's 120-minute limit.
+     - serious
+     - Threshold searches in one transient; ``read`` in one transient; falling supplies
+       inside the ``power_up`` transients; the planted fault moved to the short
+       ``program`` bench. A longer tester time unit, a looser truncation tolerance, device
+       bypass and a cheaper link model were tried and gave nothing safe (design notes).
+     - Bench times of the clean-clone CI run in the README. Open: the models
+       configuration is still over its 100 CPU-minutes, and ``write_read`` takes about
+       14 minutes a corner against 6; it stands in ``signoff/pending``.
+   * - 17
+     - With the pulse pin at 0 the sequencer's pulse is one clock, 100 ns, so nothing
+       blows and every bit ends flagged.
+     - serious
+     - A pin value of 0 now selects 2000 cycles, 200 us at 10 MHz.
+     - A scratch Icarus run gave 200 us at pin 0 and 2.5 us at pin 25. The sequencer's
+       own bench, which is to measure it, is not built yet and stands in
+       ``signoff/pending``.
+   * - 18
+     - The hold capacitors keep the last read's voltage, so four back-to-back normal
+       reads at ff dump it through the next row's intact link (239 uA).
+     - serious
+     - Two NMOS in every sense amplifier ground the held inputs while DIS is high.
+       ``read`` now reads the four rows back to back in normal mode, checkerboard and
+       inverse.
+     - ``read_link_current``. Met: 147 uA at ff, extracted.
+   * - 19
+     - Both threshold searches covered one side of the pair only.
+     - moderate
+     - ``normal_threshold`` searches the BL link of column 7 and the BLB link of column 6
+       in the same reads; ``verify_threshold`` searches DIN 1 and DIN 0, each with the
+       rest of the row intact and blown. Every figure is printed and judged.
+     - ``threshold_normal``, ``threshold_verify`` and their mismatch rows. Met, extracted
+       (README).
+   * - 20
+     - Every search decision was the first read after power-up.
+     - moderate
+     - Each search runs in one transient and decides on reads that follow an earlier read.
+     - The threshold benches. Met (README).
+   * - 21
+     - Only rising supplies were tested, and a V2V drop during a pulse was not covered.
+     - moderate
+     - ``power_up`` falls every supply alone and in every order, fast and slow, with PGM
+       low and during a program pulse (48 cases a corner). Two faults it found were mended:
+       VDD returning first after a power loss in mid-pulse restarted the pulse, and a fast
+       V2V drop at ss ended the pulse 22 ns late (design notes).
+     - ``power_up_link_current``. Met at every corner, extracted (README). The lowest V2V
+       at which the control still holds PGMROW and PDIN low was not measured, so the
+       clamp's margin over it at ss (trip at 0.74 V on a slow fall) is not shown.
+   * - 22
+     - The dummy strips are extracted as res_generic_po with no SL row or cell net, so the
+       netlist script would refuse the netlist.
+     - moderate
+     - The script places each link by what it connects (SL row, program NMOS gate PD or
+       PDB, read NMOS to BL or BLB), leaves out strips with both ends on VSS, and requires
+       exactly 64 links.
+     - ``tests/test_netlist.py`` on a small extracted case in ``tests/cases/``, and every
+       bench of the models configuration on the real extraction.
+   * - 23
+     - A capacitance-only extraction would not see an SL drawn too narrow.
+     - moderate
+     - The top level keeps SL and VSS as lumped resistors, 3.18 and 1.14 ohm, from the
+       drawn widths at the kit's highest sheet and 125 C.
+     - ``tests/test_toplevel.py`` holds them to the layout script, and
+       ``program_current_min``. Met: 11.98 mA at ss, extracted.
+   * - 24
+     - The claim that stepping the link in one transient saves time was wrong for a
+       bisection.
+     - moderate
+     - Dropped. Searches stop the transient, ``alter`` the link and resume.
+     - Bench times in the README.

@@ -26,6 +26,9 @@ module tolfuse_seq (
   } state_t;
 
   state_t      state;
+  // 200 us at the 10 MHz clock when the pulse pin is 0
+  localparam logic [15:0] DEFAULT_PULSE_CYCLES = 16'd2000;
+
   logic [15:0] count;
   logic        inverse;
   logic        own_ok;
@@ -67,7 +70,7 @@ module tolfuse_seq (
         // address and data stand one clock before the strobe
         SETUP: begin
           pgm    <= 1'b1;
-          count  <= (pulse_cycles == 16'd0) ? 16'd1 : pulse_cycles;
+          count  <= (pulse_cycles == 16'd0) ? DEFAULT_PULSE_CYCLES : pulse_cycles;
           pulses <= pulses + 3'd1;
           state  <= PULSE;
         end
