@@ -393,3 +393,13 @@ Simulator settings tried for CPU time
    ``trtol=14`` made reads about 40 % cheaper, but moved the verify threshold by 16 % at
    ss and 8 % at ff and the normal threshold by 3.4 % at slowp_cold, so it was dropped
    (scratch runs on the same cells in both runs).
+
+Runs that do not finish
+   In the clean-clone run of 2026-12-23, ``read`` at slown_cold and one verify mismatch
+   sample at ff (sample 8) had not finished after sign-off's time-out, while the same
+   benches took 2 to 8 minutes at the other corners and samples. A scratch rerun of the
+   slown_cold read took 1306 timepoints in its first 300 ns, before any read, with no node
+   ringing and the V2V-absent clamps settled (DETR 0.26 V, CLAMPB at VDD). ``read`` at
+   ss_cold, sf_hot and ff_hot_low in ``make crossings`` slowed the same way. The cause is
+   not found yet; the rows stand open in ``signoff/pending``.
+

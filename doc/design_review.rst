@@ -163,8 +163,9 @@ from its extraction, in the clean-clone CI run named in the README.
        ``program`` bench. A longer tester time unit, a looser truncation tolerance, device
        bypass and a cheaper link model were tried and gave nothing safe (design notes).
      - Bench times of the clean-clone CI run in the README. Open: the models
-       configuration is still over its 100 CPU-minutes, and ``write_read`` takes about
-       14 minutes a corner against 6; it stands in ``signoff/pending``.
+       configuration took about 277 minutes of run time under load against its 100
+       CPU-minutes, and ``write_read`` about 20 minutes a corner against 6; it stands in
+       ``signoff/pending``.
    * - 17
      - With the pulse pin at 0 the sequencer's pulse is one clock, 100 ns, so nothing
        blows and every bit ends flagged.
@@ -180,7 +181,8 @@ from its extraction, in the clean-clone CI run named in the README.
      - Two NMOS in every sense amplifier ground the held inputs while DIS is high.
        ``read`` now reads the four rows back to back in normal mode, checkerboard and
        inverse.
-     - ``read_link_current``. Met: 147 uA at ff, extracted.
+     - ``read_link_current``. Met at four corners, at most 147 uA at ff, extracted. Open at
+       slown_cold, where ``read`` did not finish within sign-off's time-out.
    * - 19
      - Both threshold searches covered one side of the pair only.
      - moderate
@@ -188,7 +190,7 @@ from its extraction, in the clean-clone CI run named in the README.
        in the same reads; ``verify_threshold`` searches DIN 1 and DIN 0, each with the
        rest of the row intact and blown. Every figure is printed and judged.
      - ``threshold_normal``, ``threshold_verify`` and their mismatch rows. Met, extracted
-       (README).
+       (README), but for one verify mismatch sample at ff that did not finish.
    * - 20
      - Every search decision was the first read after power-up.
      - moderate

@@ -2,7 +2,7 @@
 
 tolfuse is a 32-bit differential paired eFuse OTP hard macro on SKY130. It holds the production trim word of an automotive power-management chip, is read at every power-up from -40 to 125 C, and is programmed once on the tester with a pulse-and-verify procedure. Each bit is a pair of polysilicon links, and exactly one link of the pair is blown. A normal read compares the two links of a cell, and a verify read compares the selected link with a reference of about 8.7 kohm, so a link that is blown too little is caught on the tester.
 
-The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so four SL drivers supply the program current for the whole array, and the per-column PD and PDB lines select which link of which cell blows. Every circuit is hand-written SPICE on the kit's 5 V devices (`g5v0d10v5`), with thin-oxide devices only in the DOUT buffers.
+The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so four SL drivers supply the program current for the whole array, and the per-column PD and PDB lines select which link of which cell blows. Every circuit is hand-written SPICE on the kit's 5 V devices (`g5v0d10v5`), with thin-oxide devices only in the DOUT buffers. The cell array is drawn by a `klayout.db` script and simulated from its extraction; the other blocks are schematics.
 
 ```
  A[4:0] DIN RD PGM VFY (VCCD)                              VDD  V2V  VCCD  VSS
@@ -24,48 +24,52 @@ The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so fo
 
 ## Results
 
-Every figure below comes from the schematic netlists of the whole macro, with the top level's estimated wire loads and the generated array netlist with bench links, in one run of `make signoff` (`signoff run signoff/tolfuse.toml`) on a clean clone on 2026-12-23. Nothing is drawn or extracted yet. A threshold printed as 0.20 kohm lies at or below the bottom of the bisected range (the bit reads as blown as soon as its link is above its 200 ohm partner).
+Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-23 at commit cf76736 (`make signoff`), on 8 cores. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every bench simulates it from that extraction with bench links; the other blocks are schematics with junction areas. The drawn array, with its dummy ring, spines and tap ring, is 168.6 by 81.0 um (13,653 um2 in sign-off's figure), and its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads at 121.2 ohm (ff, -40 C) to 198.1 ohm (ss, 125 C) against the 120 to 200 ohm row. The picture is `doc/array_layout.png`.
+
+The macro's run ended `SIGNOFF FAIL`, because two runs did not finish within sign-off's time-out: `read` at slown_cold and one of the twenty verify mismatch samples (ff, sample 8). Their rows now stand in `signoff/pending` with that reason, so the same run ends `SIGNOFF OPEN`. The cause of the slowing is not yet found.
 
 | Row | Limit | tt | ss | ff | slown_cold | slowp_cold |
 |---|---|---|---|---|---|---|
-| Pattern programmed and read back (write_read, wrong bits and flags) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read errors, checkerboard and inverse, normal and verify | 0 | 0 | 0 | 0 | 0 | 0 |
-| Access time, RD to DOUT | at most 100 ns | 31.2 ns | 43.6 ns | 22.2 ns | 35.1 ns | 42.4 ns |
-| Peak intact-link current in a read | at most 250 uA | 121 uA | 67 uA | 217 uA | 95 uA | 121 uA |
-| Normal-read threshold against 200 ohm | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.20 | 0.22 |
-| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.35 | | | | 0.20 to 0.54 |
-| Verify threshold, rest of row intact / blown | 5 to 15 kohm | 8.25 / 8.30 | 9.83 / 9.88 | 6.79 / 6.75 | 7.94 / 7.89 | 7.94 / 8.18 |
-| Verify threshold, 10 mismatch samples, both cases | 5 to 15 kohm | | 9.58 to 10.48 | 6.66 to 7.11 | | |
-| Program current into 200 ohm at 4.75 V | at least 10 mA | | 11.9 mA | | | |
-| Program current into 120 ohm at 5.25 V | at most 25 mA | | | 21.4 mA | | |
-| Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.18 mA | | | | |
-| Peak link current, every supply order (project row) | at most 250 uA | 7.0 uA | 4.2 uA | 11.8 uA | 13.8 uA | 6.2 uA |
-| Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 90 uA | 60 uA | 138 uA | 74 uA | 47 uA |
+| Pattern programmed and read back (write_read, wrong bits, flags and pulse counts) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read errors, checkerboard and inverse, verify both sides and normal back to back | 0 | 0 | 0 | 0 | not finished | 0 |
+| Access time, RD to DOUT | at most 100 ns | 31.2 ns | 43.7 ns | 22.3 ns | not finished | 42.4 ns |
+| Peak intact-link current in a read | at most 250 uA | 92.8 uA | 61.6 uA | 147.1 uA | not finished | 48.9 uA |
+| Normal-read threshold against 200 ohm, both sides | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.20 | 0.22 |
+| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.28 | | | | 0.20 to 0.40 |
+| Verify threshold, DIN 1 and DIN 0, rest of row intact and blown | 5 to 15 kohm | 8.22 to 8.30 | 9.85 to 9.95 | 6.80 to 6.94 | 7.94 to 8.18 | 7.94 to 8.18 |
+| Verify threshold, 10 mismatch samples, four cases | 5 to 15 kohm | | 9.17 to 10.37 | 6.57 to 7.14 (9 of 10 samples) | | |
+| Program current into 200 ohm at 4.75 V | at least 10 mA | | 11.98 mA | | | |
+| Program current into 120 ohm at 5.25 V | at most 25 mA | | | 21.35 mA | | |
+| Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.19 mA | | | | |
+| Peak link current, every supply order rising and falling (project row) | at most 250 uA | 43.8 uA | 20.9 uA | 112.2 uA | 106.0 uA | 37.9 uA |
+| Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 89 uA | 60 uA | 139 uA | 74 uA | 47 uA |
 
-The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 19.8 % (ss). The planted fault `tests/faults/load_on_vdd.patch` (the bitline loads fed from VDD) fails `read_link_current` as it must. The run ended `SIGNOFF OPEN`: every failing item stands in `signoff/pending`. The model's agreement with the transistors and the sequencer's rows are not built yet and stand in `signoff/pending`, with the drawn array and the other open parts.
+A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.1 % (ss). The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current`, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners are recorded in `doc/crossings.rst`, from a run that was stopped unfinished. The model, the sequencer's benches and the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Use
 
-You need the tools of the `chip` machine image: ngspice 45 with its `d_cosim` code model, Icarus Verilog, Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the tools of the `chip` machine image: ngspice 45 with its `d_cosim` code model, Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-These two commands do all the set-up (Python packages from `requirements.txt`, the array netlist and the tester) on a fresh machine:
+These two commands do all the set-up (Python packages from `requirements.txt`, the array GDS, its extraction, the array netlist and the tester) on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Builds everything from source, then runs `signoff run signoff/tolfuse.toml` whole |
+| `make signoff` | Builds everything from source, then runs `signoff run` whole on `signoff/tolfuse_array.toml` (the drawn array) and `signoff/tolfuse.toml` (the macro) |
 | `make test` | Builds everything, then runs the project's own tests with pytest |
 
-Other targets run one bench at one corner through `signoff sim`:
+Other targets:
 
 | Command | What it does |
 |---|---|
 | `make read CORNER=tt` | Reads a checkerboard and its inverse, set as link resistances, from all 32 bits at typical |
 | `make read CORNER=ss VDD=2.7 TEMP=125` | The same read at another corner, VDD or temperature |
-| `make threshold MODE=normal CORNER=ff` | Bisects the blown-link resistance at which a normal read flips |
-| `make threshold MODE=verify CORNER=ff` | Bisects the blown-link resistance at which a verify read flips |
-| `make netlist` | Writes `build/netlist/tolfuse_array.spice` |
+| `make threshold MODE=normal CORNER=ff` | Searches the blown-link resistance at which a normal read flips, on both sides |
+| `make threshold MODE=verify CORNER=ff` | Searches the blown-link resistance at which a verify read flips, on both sides |
+| `make array-gds` | Draws `build/gds/tolfuse_array.gds`, redraws `doc/array_layout.png`, and runs the analog sign-off (DRC, LVS, extraction, link resistance) |
+| `make netlist` | Writes `build/netlist/tolfuse_array.spice` from the extracted array |
+| `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 
-Corners are `tt`, `ss`, `ff`, `slown_cold` and `slowp_cold`, as locked in `signoff/tolfuse.limits.toml`. An unknown corner or mode stops with an error. `make array-gds` and `make trim-yield` are not built yet and say so.
+Corners are `tt`, `ss`, `ff`, `slown_cold` and `slowp_cold`, as locked in `signoff/tolfuse.limits.toml`. An unknown corner or mode stops with an error. `make trim-yield` is not built yet and says so.
 
 ## Ports
 
@@ -86,31 +90,47 @@ A, DIN and VFY are captured at the rising edge of RD or PGM and need 20 ns of se
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` on the whole macro, schematic netlists with the top level's estimated wire loads, and is run by `signoff` at the corners of its rows. Supplies ramp up at the start of each run, and the first read or program pulse comes at 800 ns, after the control logic's power-on reset. Inputs are driven at VCCD levels through 200 ohm with 1 ns edges, V2V through 50 ohm, and every DOUT drives 20 fF.
+Every bench is a plain ngspice deck in `benches/` on the whole macro: the array from its extraction, the other blocks as schematics. Supplies ramp up at the start of each run, and the first read or program pulse comes at 800 ns, after the control logic's power-on reset. Inputs are driven at VCCD levels through 200 ohm with 1 ns edges, V2V through 50 ohm, and every DOUT drives 20 fF.
 
-In simulation every link of the array is the bench model in `benches/models/link.spice`, placed by `tolfuse/netlist.py` when it writes `build/netlist/tolfuse_array.spice`. A link keeps its intact value `ri` until a current above `ib` has flowed through it for `tb` in all, then it takes its blown value `rb`. A pulse below `ib` leaves the link as it is, so a link blown only to a few kohm never blows further. The defaults are 150 ohm, 50 kohm, 5 mA and 1 us, and a bench sets any link's values with `.param` lines named by position (`ri_r2c6b` is the BLB-side link of row 2, column 6). The intact value is also the voltage of the link's source `Vset`, 1 V per kohm, so the threshold benches change it with `alter` between runs (`alter v.xdut.xarray.xlink_r2c4a.vset dc = 8.2`) and parse the netlist only once.
+In simulation every link of the array is the bench model in `benches/models/link.spice`. `tolfuse/netlist.py` reads the flat extraction that `signoff extract` writes, places each extracted strip by what it connects (its SL row, the PD or PDB gate of its program NMOS, and the read NMOS to BL or BLB), leaves out the dummy strips with both ends on VSS, refuses a netlist with other than 64 placed links, and writes `build/netlist/tolfuse_array.spice` with every link replaced by the model. A link keeps its intact value `ri` until a current above `ib` has flowed through it for `tb` in all, then it takes its blown value `rb`. A pulse below `ib` leaves the link as it is, so a link blown only to a few kohm never blows further. The defaults are 150 ohm, 50 kohm, 5 mA and 1 us, and a bench sets any link's values with `.param` lines named by position (`ri_r2c6b` is the BLB-side link of row 2, column 6). The intact value is also the voltage of the link's source `Vset`, 1 V per kohm, so benches change it with `alter` (`alter v.xdut.xarray.xlink_r2c4a.vset dc = 8.2`) and parse the netlist once. The blow current and time are assumptions: the kit has no model of a link blowing, and the drawn 2.5 um strip can be expected to need more current than a narrow one.
 
-| Bench | Figures | What it does | CPU at tt |
+| Bench | Figures | What it does |
+|---|---|---|
+| `read` | errors, t_access_ns, i_link_peak_ua | In one transient, the checkerboard and then its inverse as link values. Each row is read in verify with DIN 1 and with DIN 0, and the four rows are read back to back in normal mode as at power-up. `tolfuse/measure.py` decodes DOUT and times every DOUT edge |
+| `normal_threshold` | r_kohm (BL and BLB side) | One transient with a read every 300 ns. The BL link of row 3, column 7 and the BLB link of column 6 are searched together against 200 ohm partners, 0.2 to 2.5 kohm in log steps to 2 %, each decision on a read that follows an earlier one |
+| `verify_threshold` | r_kohm (four cases) | One transient with a read every 300 ns. The bit of row 2, column 4 is searched with DIN 1 and DIN 0, each with the other seven cells of the row all intact and all blown, 2.5 to 30 kohm to 2 % |
+| `program` | i_200_ma, i_120_ma, i_link_after_program_ua | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls |
+| `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles |
+| `power_up` | i_link_peak_ua | Four transients (100 ns and 2 us ramps, PGM low and PGM pulsing) of six phases each, in which the supplies rise and fall in every order, each supply falling first and alone, with a program pulse under way when they fall: 48 cases |
+| `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads every row back at the read supply. Bit 13 blows only to 3 kohm and must end flagged after four pulses; bit 22 needs a retry |
+| `array_links` | r_ohm | Analog configuration: every intact link of the extracted array with its two contact heads, at the corner's temperature and at -40 and 125 C |
+
+### Run time
+
+The table gives the run time of each bench in the clean-clone run above, summed by `python3 -m tolfuse.bench_times build/signoff/tolfuse` from the file times of each ngspice run (ngspice prints no elapsed time for a deck with a control section). Every run is one thread, but that run had ten runs on 8 cores for most of its length (a scratch `make crossings` ran beside it), so these figures are wall times under load and somewhat above the runs' CPU time. The two unfinished runs count only to their last log line. The whole `.ci/run` took 3512 s (59 minutes).
+
+| Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| `read` | errors, t_access_ns, i_link_peak_ua | Checkerboard and inverse as link values, every row read in verify with DIN 1, verify with DIN 0 and normal; `tolfuse/measure.py` decodes DOUT and times every DOUT edge | 2.7 min |
-| `normal_threshold` | r_kohm | Reads the BL link of row 3, column 7 at 2 % above its 200 ohm partner, then bisects 0.2 to 2.5 kohm in log steps to 2 % | 0.2 min (one read) |
-| `verify_threshold` | r_kohm (both cases), r_intact_kohm, r_blown_kohm | Bisects the BL link of row 2, column 4 in a verify read with DIN 1, 2.5 to 30 kohm to 2 % with the other seven cells of the row all intact, then within 10 % of that result (the whole range if the threshold is not there) with them all blown | 2.1 min |
-| `program` | i_200_ma, i_120_ma, i_link_after_program_ua | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls | 0.5 min |
-| `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles | 0.8 min |
-| `power_up` | i_link_peak_ua | Every order of VDD, V2V and VCCD, ramps of 100 ns and 2 us, PGM low and following VCCD: 24 runs | 4.4 min |
-| `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads every row back at the read supply. Bit 13 blows only to 3 kohm and must end flagged; bit 22 needs a retry | 13.7 min |
-| `program_path` | i_ma, r_path_ohm | Row driver, PD driver and array without the control logic, settled program current (run by hand) | 0.3 min |
+| `write_read` | 5 | 102.2 | 21.5 |
+| `verify_threshold` | 25 | 82.6 | 27.2 (ff sample 8, timed out) |
+| `power_up` | 5 | 34.3 | 8.9 |
+| `normal_threshold` | 25 | 29.3 | 2.0 |
+| `read` | 5 | 20.3 | 7.7 |
+| `program` | 12 | 6.3 | 0.7 |
+| `supply` | 1 | 1.6 | 1.6 |
+| all | 78 | 276.8 | |
 
-CPU times are the wall times of single-threaded ngspice runs at tt in the CI run above, which ran eight at a time on 8 cores; `program_path` is from a scratch run. The whole CI run took 1725 s (29 minutes) on 8 cores, with 186 CPU-minutes of bench runs and the planted fault's reruns of `read` after them; a second clean-clone run of the same benches, after the bench loops were tidied with the same figures, took 1930 s (32 minutes) and 217 CPU-minutes on the same machine, so CI sits at the 30 minutes aimed at and does not keep under it reliably. That is about twice the 100 CPU-minutes that the plan budgets, and `write_read` alone takes 11 to 17 minutes a corner against its budget of 6; on 2 cores CI would take about 100 to 115 minutes (an estimate, not run). Every bench runs with ngspice's KLU solver, and the threshold, read and power-up benches change links and sources with `alter` so that each run parses the netlist once. The `write_read` bench runs at a 100 fC charge tolerance and every other bench at 1 fC (see `doc/design_notes.rst`).
+That is far over the 100 CPU-minutes that the plan budgets for the models configuration, and `write_read` takes about 20 minutes a corner against its 6. The attempts to cut it (a longer tester time unit, a looser truncation tolerance, device bypass, a cheaper link model) are recorded in `doc/design_notes.rst`; none was safe or gave a saving. On 2 cores the same run would take about 140 minutes of bench time plus time-outs (an estimate, not run), beyond CI's limit. The budget stands open in `signoff/pending`. Every bench runs with ngspice's KLU solver; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a file: cell, array, row driver, PD driver, load, reference, sense amplifier, control, top level |
+| `layout/` | The array's drawing script on `klayout.db` and the script that draws `doc/array_layout.png` |
 | `benches/` | Plain ngspice benches, one per figure group, the bench link model, the write-read tester and block benches |
 | `rtl/` | The program-verify sequencer in SystemVerilog |
-| `tolfuse/` | The array netlist script and the bench measurements |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review and design notes |
+| `tolfuse/` | The array netlist script, the bench measurements, the crossing runs and the bench time table |
+| `signoff/` | The two sign-off configurations, their locked limits and the list of open items |
+| `doc/` | Design review, design notes, the crossing figures and the array picture |
 | `tests/` | Tests of the scripts, their cases and the planted faults |
