@@ -29,13 +29,14 @@ CORNERS = [
 BENCHES = ["block_drivers", "block_ctrl", "block_sense", "program", "read", "normal_threshold", "verify_threshold"]
 
 # Rows of the block benches, held at the crossings alone
+NO_VDD = "the block runs on V2V and VCCD alone, so VDD does not reach it"
 BLOCK_ROWS = [
     {"name": "drivers_break_before_make", "about": "Row driver break-before-make margin", "figure": "block_drivers.t_bbm_ns", "min": 0, "unit": "ns"},
     {"name": "ctrl_sequence", "about": "Control sequence errors", "figure": "block_ctrl.errors", "max": 0,
-     "reason": "the control runs on V2V and VCCD alone, so VDD does not reach it"},
-    {"name": "sense_normal", "reason": "the sense path runs on V2V and VCCD alone, so VDD does not reach it", "about": "Sense amplifier normal threshold", "figure": "block_sense.r_normal_kohm", "max": 2.0, "unit": "kohm"},
-    {"name": "sense_verify", "reason": "the sense path runs on V2V and VCCD alone, so VDD does not reach it", "about": "Sense amplifier verify threshold", "figure": "block_sense.r_verify_kohm", "min": 5.0, "max": 15.0, "unit": "kohm"},
-    {"name": "sense_link_current", "reason": "the sense path runs on V2V and VCCD alone, so VDD does not reach it", "about": "Sense path peak link current", "figure": "block_sense.i_link_peak_ua", "max": 250, "unit": "uA"},
+     "reason": NO_VDD},
+    {"name": "sense_normal", "reason": NO_VDD, "about": "Sense amplifier normal threshold", "figure": "block_sense.r_normal_kohm", "max": 2.0, "unit": "kohm"},
+    {"name": "sense_verify", "reason": NO_VDD, "about": "Sense amplifier verify threshold", "figure": "block_sense.r_verify_kohm", "min": 5.0, "max": 15.0, "unit": "kohm"},
+    {"name": "sense_link_current", "reason": NO_VDD, "about": "Sense path peak link current", "figure": "block_sense.i_link_peak_ua", "max": 250, "unit": "uA"},
 ]
 
 DROPPED_KEYS = {"corners", "samples", "stretch", "statistic", "out_of_reach"}

@@ -124,9 +124,8 @@ def count_errors(found, wanted):
     return sum(bin(a ^ b).count("1") for a, b in zip(found, wanted))
 
 
-def read_peaks(time, links, starts, end):
-    """Peak link current (A) in each read, from its RD edge to the next one (the last to end)."""
-    current = np.max(np.abs(np.vstack(links)), axis=0)
+def read_peaks(time, current, starts, end):
+    """Peak of the link-current envelope (A) in each read, from its RD edge to the next one (the last to end)."""
     peaks = []
     for index, start in enumerate(starts):
         stop = starts[index + 1] if index + 1 < len(starts) else end
@@ -159,9 +158,8 @@ def read_bench(folder, vccd):
     links = [values for key, values in table.items() if key.endswith(".imon")]
     if len(links) != 2 * ROWS * COLUMNS:
         raise MeasureError(f"{path}: {len(links)} link currents, {2 * ROWS * COLUMNS} expected")
-    peaks = read_peaks(time, links, starts, time[-1])
-    peak = max(float(np.max(np.abs(values))) for values in links)
-    return errors, worst, peak, peaks
+    current = np.max(np.abs(np.vstack(links)), axis=0)
+    return errors, worst, float(np.max(current)), read_peaks(time, current, starts, time[-1])
 
 
 def write_read_log(path):
