@@ -400,6 +400,27 @@ Runs that do not finish
    benches took 2 to 8 minutes at the other corners and samples. A scratch rerun of the
    slown_cold read took 1306 timepoints in its first 300 ns, before any read, with no node
    ringing and the V2V-absent clamps settled (DETR 0.26 V, CLAMPB at VDD). ``read`` at
-   ss_cold, sf_hot and ff_hot_low in ``make crossings`` slowed the same way. The cause is
-   not found yet; the rows stand open in ``signoff/pending``.
+   ss_cold, sf_hot and ff_hot_low in ``make crossings`` slowed the same way.
+
+   Cause: KLU's pivot threshold. A scratch run of the first 40 ns at slown_cold took 9771
+   Newton iterations for 255 timepoints (38 a timepoint, steps growing to 320 ps and cut
+   back at 640 ps) while no node moved by more than 0.2 uV. The same deck with the default
+   solver took 32 iterations for 17 timepoints, and with KLU at ``pivrel=0.1`` (default
+   1e-3) also 32 for 17; a 100 pA current tolerance gave 674 for 34 and a gmin of 1e-10
+   or a larger state resistor in the link model changed nothing. With KLU's loose pivots
+   the solution of this matrix at -40 C is rough at the level of the current tolerance,
+   so Newton's convergence test keeps failing. Fix: ``pivrel=0.1`` in the ``[spice]``
+   options. The first 1.2 us of ``read`` at slown_cold took 14.2 s (4101 iterations, 1055
+   timepoints) against over 13 minutes unfinished, and at tt 14.0 s against 14.5 s.
+   With that and the fingers joined (below), the whole ``read`` took 116 s at tt (160 s
+   before, same figures to 0.1 %: 31.21 ns, 92.83 uA) and 128 s at slown_cold (0 errors,
+   35.14 ns, 77.42 uA), scratch runs on the extracted array, two at a time.
+
+Program NMOS fingers simulated one by one
+   The extraction gives each program NMOS as its four 8 um fingers, 256 of the 384
+   transistors in the array, each a BSIM4 instance with its own body network. The
+   netlist script now joins fingers of one size that share gate, bulk and the pair of
+   drain and source nets into one device with ``mult`` and ``m`` set to their count
+   (the kit's mismatch term divides by sqrt(l w mult), so a sample keeps the fingers'
+   spread), as LVS joins them. The array keeps 128 transistors.
 

@@ -101,7 +101,49 @@ def test_extracted_dummies_dropped_and_parasitics_kept():
     ports, lines = place_slice()
     assert not any("res_generic_po" in line for line in lines)
     assert sum(line.startswith("Cw") for line in lines) == 8
-    assert sum("nfet_g5v0d10v5" in line for line in lines) == 12
+    # two fingers of each of the four program NMOS become one device, the four read NMOS stay
+    assert sum("nfet_g5v0d10v5" in line for line in lines) == 8
+
+
+def test_extracted_fingers_joined_with_their_count():
+    ports, lines = place_slice()
+    program = [line.split() for line in lines if " PD0 " in f" {line} "]
+    assert len(program) == 1
+    words = program[0]
+    assert words[1:5] == ["a_1200_840#", "PD0", "VSS", "VSS"]
+    assert "mult=2" in words and "m=2" in words and "w=16" in words
+    reads = [line for line in lines if " RWL0 " in line]
+    assert len(reads) == 4 and not any("m=" in line for line in reads)
+
+
+def test_fingers_turned_to_the_first_drain():
+    # unequal drain and source areas: the second finger is drawn the other way round
+    kept = [(1, "X1 D G S B sky130_fd_pr__nfet_g5v0d10v5 ad=4 as=2 pd=9 ps=5 w=8 l=0.5".split()),
+            (2, "X2 S G D B sky130_fd_pr__nfet_g5v0d10v5 ad=6 as=8 pd=11 ps=13 w=8 l=0.5".split())]
+    (line,) = netlist.merge_fingers(kept)
+    words = dict(word.split("=") for word in line.split() if "=" in word)
+    assert line.split()[1:5] == ["D", "G", "S", "B"]
+    assert (words["ad"], words["as"], words["pd"], words["ps"]) == ("6", "4", "11", "8")
+    # the other order gives the same device seen from the other end
+    (line,) = netlist.merge_fingers(kept[::-1])
+    words = dict(word.split("=") for word in line.split() if "=" in word)
+    assert line.split()[1:5] == ["S", "G", "D", "B"]
+    assert (words["ad"], words["as"], words["pd"], words["ps"]) == ("4", "6", "8", "11")
+
+
+def test_fingers_of_other_sizes_or_gates_stay_apart():
+    kept = [(1, "X1 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5".split()),
+            (2, "X2 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5".split()),
+            (3, "X3 D H S B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5".split()),
+            (4, "C1 D S 1f".split())]
+    lines = netlist.merge_fingers(kept)
+    assert len(lines) == 4 and not any("m=" in line for line in lines)
+
+
+def test_finger_with_a_multiplier_fails():
+    kept = [(7, "X1 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 m=2".split())]
+    with pytest.raises(netlist.NetlistError, match="multiplier"):
+        netlist.merge_fingers(kept)
 
 
 def test_extracted_link_on_no_program_device_fails():

@@ -224,9 +224,68 @@ def place_extracted(text, path="extracted", rows=ROWS, columns=COLUMNS):
     if missing:
         raise NetlistError(f"{path}: {len(placed)} links placed, {rows * columns * 2} expected; none at {', '.join(missing[:4])}")
 
-    # keep every other card as extracted
-    lines = [" ".join(words) for _, words in kept]
+    # keep every other card as extracted, parallel fingers as one device
+    lines = merge_fingers(kept, path)
     return ports, sorted(cards) + lines
+
+
+FINGER_SIZES = ("w", "l")
+FINGER_AREAS = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def merge_fingers(kept, path="extracted"):
+    """Cards with the fingers of each drawn transistor joined into one device with m.
+
+    The extraction gives every finger of a multi-finger transistor as a device of its
+    own. Fingers of one model, width and length that share gate, bulk and the pair of
+    drain and source nets are one transistor: they are written as the first finger's
+    card with mult and m set to their count, and ad, as, pd and ps averaged over the
+    fingers, each finger turned to the first one's drain and source. The kit's mismatch
+    term divides by sqrt(l w mult), so a sample keeps the spread of the drawn fingers.
+    Every other card is kept as it is.
+    """
+    groups, order = {}, []
+    for number, words in kept:
+        name, nodes, model, parameters = split_element(words, path, number)
+        if name[0].lower() != "x" or (model or "").lower() != PROGRAM_DEVICE or len(nodes) != 4:
+            order.append(" ".join(words))
+            continue
+        values = {}
+        for word in parameters:
+            key, _, value = word.partition("=")
+            values[key.lower()] = value
+        if "m" in values or "mult" in values:
+            raise NetlistError(f"{path}:{number}: {name} has a multiplier already; the extraction gives fingers one by one")
+        drain, gate, source, bulk = (node.lower() for node in nodes)
+        key = (model.lower(), gate, bulk, frozenset((drain, source)), *(values.get(size) for size in FINGER_SIZES))
+        if key not in groups:
+            groups[key] = (name, nodes, model, values, [])
+            order.append(key)
+        first_drain = groups[key][1][0].lower()
+        turned = {FINGER_AREAS[area] if drain != first_drain else area: value
+                  for area, value in values.items() if area in FINGER_AREAS}
+        groups[key][4].append(turned)
+    lines = []
+    for entry in order:
+        if isinstance(entry, str):
+            lines.append(entry)
+            continue
+        name, nodes, model, values, fingers = groups[entry]
+        count = len(fingers)
+        if count == 1:
+            lines.append(" ".join([name, *nodes, model, *(f"{key}={value}" for key, value in values.items())]))
+            continue
+        merged = dict(values)
+        for area in FINGER_AREAS:
+            if area in values:
+                try:
+                    total = sum(float(finger[area]) for finger in fingers)
+                except (KeyError, ValueError):
+                    raise NetlistError(f"{path}: fingers of {name} give {area} that cannot be summed") from None
+                merged[area] = f"{total / count:.6g}"
+        merged["mult"] = merged["m"] = str(count)
+        lines.append(" ".join([name, *nodes, model, *(f"{key}={value}" for key, value in merged.items())]))
+    return lines
 
 
 def write(ports, lines, source, link_path, output):
