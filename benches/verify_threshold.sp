@@ -9,13 +9,13 @@ Rv2v v2v_source v2v 50
 Vvccd vccd_source 0 pwl(0 0 100n {vccd})
 Rvccd vccd_source vccd 1
 
-* Verify reads of row 2 every 300 ns from 800 ns, after the control logic's power-on
+* Verify reads of row 2 every 150 ns from 800 ns, after the control logic's power-on
 * reset. The first read only sets up the history that every later read follows. Column 4
 * holds the bit under test: its BL link is searched with DIN 1 and its BLB link with
 * DIN 0. The other seven cells of the row are either all intact (the most SL current)
 * or all blown on the side that DIN selects, so their sense amplifiers resolve 0 in one
 * case and 1 in the other.
-Vrd rd_source 0 pulse(0 {vccd} 800n 1n 1n 20n 300n)
+Vrd rd_source 0 pulse(0 {vccd} 800n 1n 1n 20n 150n)
 Rrd rd_source rd 200
 Va4 a4_source 0 pwl(0 0 150n 0 151n {vccd})
 Ra4 a4_source a4 200
@@ -57,19 +57,20 @@ Cdout7 dout7 0 20f
 .tran 0.5n 20u 0 10n
 
 .control
-save v(dout4) v(vccd)
+save v(dout4) v(vccd) v(xdut.sae) v(xdut.xsa4.inp) v(xdut.xsa4.inn)
 
 * One transient holds the whole search. It stops 50 ns before each read, the links are
 * set with alter on their Vset sources (1 V per kohm), DIN with alter on its PWL list,
 * and it resumes, so the netlist is parsed and the supplies come up once. Vectors made
 * before the first run stay in the const plot across the stops.
-let period = 300e-9
+let period = 150e-9
 let first = 800e-9
 let pw_vccd = @vvccd[pwl]
 let level_vccd = pw_vccd[3]
 let stop_at = first + period - 50e-9
 let reads = 0
 let last = 0
+let index = 0
 let now = 0
 let edge_start = 0
 let edge_end = 0
@@ -77,11 +78,22 @@ let decision = 0
 let broken = 0
 let low = 0
 let high = 0
-let low_known = 0
-let high_known = 0
-let edge = 0
-let test = 0
+let low_held = 0
+let high_held = 0
+let test = 8700
 let test_k = 0
+let held = 0
+let held_mv = 0
+let estimate = 0
+let slope = 0.23
+let offset = 0
+let secant = 0
+let step = 0
+let previous = 0
+let previous_held = 0
+let count = 0
+let streak = 0
+let reach = 1
 let found = 0
 let r_kohm = 0
 let r_din1_intact_kohm = 0
@@ -89,17 +101,33 @@ let r_din1_blown_kohm = 0
 let r_din0_blown_kohm = 0
 let r_din0_intact_kohm = 0
 
-* power up and read once with DIN 1
+* power up and read once with DIN 1 at 8.7 kohm
 stop when time > $&stop_at
 run
 
-* Four searches, each to 2 % in log steps over 2.5 to 30 kohm: DIN 1 with the rest of
-* the row intact, then blown, then DIN 0 with the rest blown, then intact. The first
-* starts on 5 to 15 kohm and each later one within 4 % of the one before, because the
-* cases and sides differ by a few percent. An end of the starting bracket is not known
-* to hold until a read has decided there, so a search that closes against an untested
-* end reads at that end, and goes on towards 2.5 or 30 kohm if the threshold lies
-* beyond it.
+* Take the held inputs of column 4 at the last sample before SAE rises. Their difference
+* grows with the log of the link by about 0.23 V per unit at tt, so this read, though it
+* decides nothing, places the first test of the first search.
+let last = length(time) - 1
+let index = last
+while (v(xdut.sae)[index] lt 0.2) & (index gt 0)
+  let index = index - 1
+end
+while (v(xdut.sae)[index] ge 0.2) & (index gt 0)
+  let index = index - 1
+end
+let held = v(xdut.xsa4.inp)[index] - v(xdut.xsa4.inn)[index]
+let estimate = test * exp(-held / slope)
+let previous = test
+let previous_held = held
+
+* Four searches over 2.5 to 30 kohm, each ending on two decided reads at most 2 % apart:
+* DIN 1 with the rest of the row intact, then blown, then DIN 0 with the rest blown, then
+* intact. Each read moves one end of the bracket and gives a new estimate, by the secant
+* of the held difference over the last two reads of the case and an offset kept
+* consistent with the decisions. The next read goes to the estimate, or 2 % inside an
+* end that the estimate lies within 2 % of, so that read can close the bracket. A
+* bracket already within 4 % is split. The ends 2.5 and 30 kohm hold by definition.
 foreach search 1 2 3 4
 
   * set the case
@@ -127,29 +155,39 @@ foreach search 1 2 3 4
     end
   end
 
-  * set the starting bracket
-  if $search eq 1
-    let low = 5000
-    let high = 15000
-  else
-    let low = found / 1.04
-    let high = found * 1.04
+  * start from the previous case's result
+  if $search gt 1
+    let estimate = found
   end
-  let low_known = 0
-  let high_known = 0
+  let low = 2500
+  let high = 30000
+  let count = 0
+  let streak = 0
 
-  while ((high / low gt 1.02) | (low_known eq 0) | (high_known eq 0)) & (reads lt 60)
+  while (high / low gt 1.02) & (reads lt 40)
 
     * pick the next link value
-    let edge = 0
-    let test = sqrt(low * high)
-    if (high / low le 1.02) & (high_known eq 0)
-      let edge = 1
-      let test = high
-    end
-    if (high / low le 1.02) & (high_known eq 1) & (low_known eq 0)
-      let edge = -1
-      let test = low
+    let test = estimate
+    if high / low le 1.0403
+      let test = sqrt(low * high)
+    else
+      if estimate ge high / 1.0199
+        let reach = 1
+        if streak gt 1
+          let reach = streak
+        end
+        let test = high / (1.0199 ^ reach)
+      end
+      if estimate le low * 1.0199
+        let reach = 1
+        if streak lt -1
+          let reach = -streak
+        end
+        let test = low * (1.0199 ^ reach)
+      end
+      if (test le low) | (test ge high)
+        let test = sqrt(low * high)
+      end
     end
     let test_k = test / 1000
     if $search lt 3
@@ -160,46 +198,77 @@ foreach search 1 2 3 4
 
     * read
     let reads = reads + 1
+    let count = count + 1
     let stop_at = first + (reads + 1) * period - 50e-9
     delete all
     stop when time > $&stop_at
     resume
 
+    * held difference before SAE
+    let last = length(time) - 1
+    let index = last
+    while (v(xdut.sae)[index] lt 0.2) & (index gt 0)
+      let index = index - 1
+    end
+    while (v(xdut.sae)[index] ge 0.2) & (index gt 0)
+      let index = index - 1
+    end
+    let held = v(xdut.xsa4.inp)[index] - v(xdut.xsa4.inn)[index]
+
     * decide, DOUT 1 when the link reads above the reference
-    let last = length(v(dout4)) - 1
     let decision = v(dout4)[last] gt v(vccd)[last] / 2
     if (v(dout4)[last] gt 0.2 * v(vccd)[last]) & (v(dout4)[last] lt 0.8 * v(vccd)[last])
       let broken = 1
     end
+    let held_mv = held * 1000
+    echo "read $&reads case $search link $&test_k kohm held $&held_mv mV DOUT4 $&decision"
+
+    * Move the end that the read decided. A run of moves of the same end lengthens the
+    * step, so an estimate far off costs few reads.
     if decision
       let high = test
-      let high_known = 1
-      if edge eq -1
-        let low = 2500
-        let low_known = 1
+      let high_held = held
+      if streak gt 0
+        let streak = streak + 1
+      else
+        let streak = 1
+      end
+      if held le offset
+        let offset = held - 0.5e-3
       end
     else
       let low = test
-      let low_known = 1
-      if edge eq 1
-        let high = 30000
-        let high_known = 1
+      let low_held = held
+      if streak lt 0
+        let streak = streak - 1
+      else
+        let streak = -1
+      end
+      if held ge offset
+        let offset = held + 0.5e-3
       end
     end
 
-    * the range ends hold by definition
-    if low le 2500
-      let low = 2500
-      let low_known = 1
+    * estimate again
+    if ($search eq 1) | (count gt 1)
+      let step = ln(test / previous)
+      if abs(step) gt 0.004
+        let secant = (held - previous_held) / step
+        if (secant gt 0.07) & (secant lt 0.7)
+          let slope = secant
+        end
+      end
     end
-    if high ge 30000
-      let high = 30000
-      let high_known = 1
-    end
+    let previous = test
+    let previous_held = held
+    let estimate = test * exp((offset - held) / slope)
   end
 
   * keep the result
   let found = sqrt(low * high)
+  if (low gt 2500) & (high lt 30000)
+    let offset = (low_held + high_held) / 2
+  end
   if $search eq 1
     let r_din1_intact_kohm = found / 1000
   end
@@ -212,7 +281,7 @@ foreach search 1 2 3 4
   if $search eq 4
     let r_din0_intact_kohm = found / 1000
   end
-  if (high / low gt 1.02) | (low_known eq 0) | (high_known eq 0)
+  if high / low gt 1.02
     let broken = 1
   end
 end
