@@ -9,13 +9,13 @@ Rv2v v2v_source v2v 50
 Vvccd vccd_source 0 pwl(0 0 100n {vccd})
 Rvccd vccd_source vccd 1
 
-* Verify reads of row 2 every 150 ns from 800 ns, after the control logic's power-on
+* Verify reads of row 2 every 300 ns from 800 ns, after the control logic's power-on
 * reset. The first read only sets up the history that every later read follows. Column 4
 * holds the bit under test: its BL link is searched with DIN 1 and its BLB link with
 * DIN 0. The other seven cells of the row are either all intact (the most SL current)
 * or all blown on the side that DIN selects, so their sense amplifiers resolve 0 in one
 * case and 1 in the other.
-Vrd rd_source 0 pulse(0 {vccd} 800n 1n 1n 20n 150n)
+Vrd rd_source 0 pulse(0 {vccd} 800n 1n 1n 20n 300n)
 Rrd rd_source rd 200
 Va4 a4_source 0 pwl(0 0 150n 0 151n {vccd})
 Ra4 a4_source a4 200
@@ -63,7 +63,7 @@ save v(dout4) v(vccd) v(xdut.sae) v(xdut.xsa4.inp) v(xdut.xsa4.inn)
 * set with alter on their Vset sources (1 V per kohm), DIN with alter on its PWL list,
 * and it resumes, so the netlist is parsed and the supplies come up once. Vectors made
 * before the first run stay in the const plot across the stops.
-let period = 150e-9
+let period = 300e-9
 let first = 800e-9
 let pw_vccd = @vvccd[pwl]
 let level_vccd = pw_vccd[3]
@@ -71,6 +71,7 @@ let stop_at = first + period - 50e-9
 let reads = 0
 let last = 0
 let index = 0
+let level = 0
 let now = 0
 let edge_start = 0
 let edge_end = 0
@@ -92,7 +93,8 @@ let step = 0
 let previous = 0
 let previous_held = 0
 let count = 0
-let streak = 0
+let expected = 0
+let misses = 0
 let reach = 1
 let found = 0
 let r_kohm = 0
@@ -106,15 +108,21 @@ stop when time > $&stop_at
 run
 
 * Take the held inputs of column 4 at the last sample before SAE rises. Their difference
-* grows with the log of the link by about 0.23 V per unit at tt, so this read, though it
-* decides nothing, places the first test of the first search.
+* grows with the log of the link, about 0.23 V per unit at tt (0.17 at ss, 0.30 at ff),
+* so this read, though it decides nothing, places the first test of the first search.
+* Indexed vectors are copied with let before a while tests them, because ngspice drops
+* the spaces of the rest of a condition that holds an index and reads "index gt 0" as a
+* vector name.
 let last = length(time) - 1
 let index = last
-while (v(xdut.sae)[index] lt 0.2) & (index gt 0)
+let level = v(xdut.sae)[index]
+while (level lt 0.2) & (index gt 0)
   let index = index - 1
+  let level = v(xdut.sae)[index]
 end
-while (v(xdut.sae)[index] ge 0.2) & (index gt 0)
+while (level ge 0.2) & (index gt 0)
   let index = index - 1
+  let level = v(xdut.sae)[index]
 end
 let held = v(xdut.xsa4.inp)[index] - v(xdut.xsa4.inn)[index]
 let estimate = test * exp(-held / slope)
@@ -125,9 +133,10 @@ let previous_held = held
 * DIN 1 with the rest of the row intact, then blown, then DIN 0 with the rest blown, then
 * intact. Each read moves one end of the bracket and gives a new estimate, by the secant
 * of the held difference over the last two reads of the case and an offset kept
-* consistent with the decisions. The next read goes to the estimate, or 2 % inside an
-* end that the estimate lies within 2 % of, so that read can close the bracket. A
-* bracket already within 4 % is split. The ends 2.5 and 30 kohm hold by definition.
+* consistent with the decisions and carried to the next case. The next read goes to the
+* estimate, or 2 % inside an end that the estimate lies within 2 % of, so that read can
+* close the bracket. A bracket already within 4 % is split. The ends 2.5 and 30 kohm
+* hold by definition.
 foreach search 1 2 3 4
 
   * set the case
@@ -162,7 +171,7 @@ foreach search 1 2 3 4
   let low = 2500
   let high = 30000
   let count = 0
-  let streak = 0
+  let misses = 0
 
   while (high / low gt 1.02) & (reads lt 40)
 
@@ -173,21 +182,28 @@ foreach search 1 2 3 4
     else
       if estimate ge high / 1.0199
         let reach = 1
-        if streak gt 1
-          let reach = streak
+        if misses gt 0
+          let reach = 1 + misses
         end
         let test = high / (1.0199 ^ reach)
       end
       if estimate le low * 1.0199
         let reach = 1
-        if streak lt -1
-          let reach = -streak
+        if misses lt 0
+          let reach = 1 - misses
         end
         let test = low * (1.0199 ^ reach)
       end
       if (test le low) | (test ge high)
         let test = sqrt(low * high)
       end
+    end
+    let expected = 0
+    if test gt estimate * 1.001
+      let expected = 1
+    end
+    if test lt estimate / 1.001
+      let expected = -1
     end
     let test_k = test / 1000
     if $search lt 3
@@ -207,11 +223,14 @@ foreach search 1 2 3 4
     * held difference before SAE
     let last = length(time) - 1
     let index = last
-    while (v(xdut.sae)[index] lt 0.2) & (index gt 0)
+    let level = v(xdut.sae)[index]
+    while (level lt 0.2) & (index gt 0)
       let index = index - 1
+      let level = v(xdut.sae)[index]
     end
-    while (v(xdut.sae)[index] ge 0.2) & (index gt 0)
+    while (level ge 0.2) & (index gt 0)
       let index = index - 1
+      let level = v(xdut.sae)[index]
     end
     let held = v(xdut.xsa4.inp)[index] - v(xdut.xsa4.inn)[index]
 
@@ -223,15 +242,19 @@ foreach search 1 2 3 4
     let held_mv = held * 1000
     echo "read $&reads case $search link $&test_k kohm held $&held_mv mV DOUT4 $&decision"
 
-    * Move the end that the read decided. A run of moves of the same end lengthens the
-    * step, so an estimate far off costs few reads.
+    * Move the end that the read decided. Each decision against the estimate in a row
+    * lengthens the next step from that end by 2 %, so an estimate far off costs few reads.
     if decision
       let high = test
       let high_held = held
-      if streak gt 0
-        let streak = streak + 1
+      if expected eq -1
+        if misses gt 0
+          let misses = misses + 1
+        else
+          let misses = 1
+        end
       else
-        let streak = 1
+        let misses = 0
       end
       if held le offset
         let offset = held - 0.5e-3
@@ -239,10 +262,14 @@ foreach search 1 2 3 4
     else
       let low = test
       let low_held = held
-      if streak lt 0
-        let streak = streak - 1
+      if expected eq 1
+        if misses lt 0
+          let misses = misses - 1
+        else
+          let misses = -1
+        end
       else
-        let streak = -1
+        let misses = 0
       end
       if held ge offset
         let offset = held + 0.5e-3

@@ -54,7 +54,9 @@ Cdout7 dout7 0 20f
 * holds it there; a tolerance of 7 broke the pattern (design notes).
 .option chgtol=1e-13 abstol=1e-10
 
-.tran 1n 140u 0 9n
+* The tester writes its end line at 120.3 us and the transient stops 1.2 us later.
+* An extra pulse anywhere pushes the end line past the stop, so the measurement fails.
+.tran 1n 121.5u 0 9n
 
 .control
 save v(dout0) v(pgm)

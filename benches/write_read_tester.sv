@@ -18,6 +18,7 @@ module write_read_tester (
   // 32'hC5A36E19: bit 13 is 1 (left partly blown) and bit 22 is 0 (needs a retry)
   localparam logic [31:0] PATTERN = 32'hC5A36E19;
   localparam logic [15:0] PULSE_CYCLES = 16'd20;
+  localparam int SUPPLY_CLOCKS = 15;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -49,11 +50,12 @@ module write_read_tester (
   initial begin
     log = $fopen("write_read.txt", "w");
     $fdisplay(log, "pattern %08h", PATTERN);
-    repeat (4) @(negedge clk);
+    @(negedge clk);
     rst_n = 1'b1;
 
-    // wait out the macro's power-on reset
-    repeat (8) @(negedge clk);
+    // Hold the first request until 800 ns, so the sequencer sets A and DIN at 850 ns,
+    // after the macro's power-on reset (500 ns at slowp_cold).
+    repeat (7) @(negedge clk);
 
     // program and verify every bit
     for (index = 0; index < 32; index = index + 1) begin
@@ -68,11 +70,12 @@ module write_read_tester (
       $fflush(log);
     end
 
-    // move VDD from the program supply to the read supply, then read every row
-    // back: normal, verify with DIN 1, verify with DIN 0
+    // move VDD to the read supply, 1 us, and let it settle
     own = 1'b1;
     supply_low = 1'b1;
-    repeat (30) @(negedge clk);
+    repeat (SUPPLY_CLOCKS) @(negedge clk);
+
+    // read every row back: normal, verify with DIN 1, verify with DIN 0
     for (row = 0; row < 4; row = row + 1) begin
       for (mode = 0; mode < 3; mode = mode + 1) begin
         own_a = {row[1:0], 3'b000};
@@ -82,7 +85,9 @@ module write_read_tester (
         own_rd = 1'b1;
         @(negedge clk);
         own_rd = 1'b0;
-        repeat (2) @(negedge clk);
+
+        // The next read's A, DIN and VFY change on the same edge, one clock after RD.
+        @(negedge clk);
         case (mode)
           0: $fdisplay(log, "read %0d normal %02h", row, dout);
           1: $fdisplay(log, "read %0d verify1 %02h", row, dout);

@@ -385,6 +385,45 @@ Write-read CPU time not reduced
    about 170 and the quiet stretches only about 100, so the plan's longer quiet steps
    cannot bring the bench to 6 minutes. The tester was left as it was.
 
+Write-read tester idle time
+   The tester wrote its end line at 123.4 us while the transient ran to 140 us, and it
+   waited 1.45 us before the first pulse, 30 clocks for the supply move and four clocks a
+   read-back read. It now releases the sequencer at 100 ns and holds the first request
+   to 800 ns (first PGM at 1.05 us, after the power-on reset of about 500 ns at
+   slowp_cold), waits 15 clocks for the 1 us supply move, reads back in three clocks
+   a read (DOUT sampled 200 ns after RD, against 22 to 44 ns of access), and the
+   transient stops at 121.5 us, 1.2 us after the end line, so an extra pulse pushes the
+   end line past the stop and the measurement fails. Side by side at tt this took 447 s
+   against 455 s (37,338 against 39,362 timepoints, 0 errors, scratch runs of the bench's
+   deck); slown_cold also gave 0 errors. Each of the 36 program-verify cycles costs about
+   10.9 s, so the cycles alone take about 392 s and the bench stays above its 6 minutes.
+   A 50 ns tester unit, which would keep 10 MHz with 45 ns quiet steps, is not available,
+   because a Verilog time unit must be 1, 10 or 100 of a unit.
+
+Verify search placed by the held inputs
+   ``verify_threshold`` took 12 to 13 reads a run. It now takes the difference of column
+   4's held inputs at the last sample before SAE rises, which grows with the log of the
+   link (about 0.23 V per unit at tt, 0.17 at ss, 0.30 at ff). The power-up read at
+   8.7 kohm places the first test, a secant over the last two reads refines the slope, and
+   an offset shifted by every decision that contradicts it moves the estimate and carries
+   into the next case. The next read goes to the estimate, or 2 % inside an end already
+   decided, and every bracket still closes on decided reads at most 2 % apart inside
+   2.5 to 30 kohm. Scratch runs took 8 to 10 reads against 12 to 13, and about 20 % less
+   time side by side (tt 51 s against 66 s). The thresholds moved by at most 1.5 % at
+   tt, ss, ff and ff mismatch sample 1, and by 3.1 % in the two rest-blown cases at
+   slowp_cold (7.85 to 8.00 kohm against 7.94 to 8.18), inside the spread of the
+   earlier CI runs for that case. In the same runs the held difference at which DOUT4
+   flips moved with the case and the history by up to 5 % of link (at slowp_cold -2 to
+   +0.3 mV with the rest intact, -3.3 to -5.5 mV with the rest blown); REF carries all
+   eight INN inputs, so the kick at SAE likely depends on what the other seven latches
+   decide. Not mended, since the rows' margins are wide. An indexed vector in a ``while``
+   condition made ngspice read the rest of the condition as one vector name, so the
+   bench copies it with ``let`` first. A 150 ns read period saved about 5 % of the
+   timepoints (250 of a read's 288 fall in its first 60 ns) and moved the slowp_cold
+   figures, so both threshold benches keep 300 ns. The normal search was left as it
+   was: at slowp_cold its held difference moves only 0.05 mV per ohm against a decision
+   near 1.1 mV, so the held voltages cannot place its tests better.
+
 Simulator settings tried for CPU time
    On the extracted array, a verify search at tt spends 71 % of its transient time in
    device evaluation, 16 % in factorisation and 6.5 s in the parse (8469 equations,

@@ -169,6 +169,18 @@ def test_write_read_unfinished_and_garbled(tmp_path):
         measure.write_read_log(tmp_path / "absent.txt")
 
 
+def test_write_read_stopped_before_end(tmp_path, capsys):
+    path = tmp_path / "write_read.txt"
+    write_log(path, end=False)
+    lines = path.read_text().splitlines()
+
+    # log cut in the read-back, after the last read and among the bits
+    for keep in (40, len(lines), 30):
+        path.write_text("\n".join(lines[:keep]) + "\n")
+        assert measure.main(["write_read", "--folder", str(tmp_path)]) == 1
+        assert "errors =" not in capsys.readouterr().out
+
+
 READ_PERIOD = 200e-9
 
 
