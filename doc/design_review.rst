@@ -162,10 +162,14 @@ from its extraction, in the clean-clone CI run named in the README.
        inside the ``power_up`` transients; the planted fault moved to the short
        ``program`` bench. A longer tester time unit, a looser truncation tolerance, device
        bypass and a cheaper link model were tried and gave nothing safe (design notes).
-     - Bench times of the clean-clone CI run in the README. Open: the models
-       configuration took about 277 minutes of run time under load against its 100
-       CPU-minutes, and ``write_read`` about 20 minutes a corner against 6; it stands in
-       ``signoff/pending``.
+     - Bench times of the clean-clone CI run in the README. Runs that crawled at
+       slown_cold were mended at their cause (KLU's pivot threshold), the program NMOS
+       fingers are simulated as one device each, the verify search places its tests from
+       the held inputs, and the write-read tester lost its idle clocks. Open: the models
+       configuration took 152 minutes of run time with all 8 cores busy and about 105
+       measured two or three runs at a time, against its 100 CPU-minutes, and
+       ``write_read`` 7.5 minutes a corner against 6 (12.4 to 13.8 under full load); it
+       stands in ``signoff/pending``. The whole CI took 20.6 minutes on 8 cores.
    * - 17
      - With the pulse pin at 0 the sequencer's pulse is one clock, 100 ns, so nothing
        blows and every bit ends flagged.

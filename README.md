@@ -24,27 +24,27 @@ The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so fo
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-23 at commit cf76736 (`make signoff`), on 8 cores. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every bench simulates it from that extraction with bench links; the other blocks are schematics with junction areas. The drawn array, with its dummy ring, spines and tap ring, is 168.6 by 81.0 um (13,653 um2 in sign-off's figure), and its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads at 121.2 ohm (ff, -40 C) to 198.1 ohm (ss, 125 C) against the 120 to 200 ohm row. The picture is `doc/array_layout.png`.
+Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-23 at commit 877d32d (`make signoff`), on 8 cores with nothing else running. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every bench simulates it from that extraction with bench links; the other blocks are schematics with junction areas. The drawn array, with its dummy ring, spines and tap ring, is 168.6 by 81.0 um (13,653 um2 in sign-off's figure), and its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads at 121.2 ohm (ff, -40 C) to 198.1 ohm (ss, 125 C) against the 120 to 200 ohm row. The picture is `doc/array_layout.png`.
 
-The macro's run ended `SIGNOFF FAIL`, because two runs did not finish within sign-off's time-out: `read` at slown_cold and one of the twenty verify mismatch samples (ff, sample 8). Their rows now stand in `signoff/pending` with that reason, so the same run ends `SIGNOFF OPEN`. The cause of the slowing is not yet found.
+The macro's run ended `SIGNOFF OPEN`: every row that has a bench was met at every corner and mismatch sample, and what failed is the model and sequencer rows that have no bench yet, all in `signoff/pending`. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`).
 
 | Row | Limit | tt | ss | ff | slown_cold | slowp_cold |
 |---|---|---|---|---|---|---|
 | Pattern programmed and read back (write_read, wrong bits, flags and pulse counts) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read errors, checkerboard and inverse, verify both sides and normal back to back | 0 | 0 | 0 | 0 | not finished | 0 |
-| Access time, RD to DOUT | at most 100 ns | 31.2 ns | 43.7 ns | 22.3 ns | not finished | 42.4 ns |
-| Peak intact-link current in a read | at most 250 uA | 92.8 uA | 61.6 uA | 147.1 uA | not finished | 48.9 uA |
+| Read errors, checkerboard and inverse, verify both sides and normal back to back | 0 | 0 | 0 | 0 | 0 | 0 |
+| Access time, RD to DOUT | at most 100 ns | 31.2 ns | 43.7 ns | 22.5 ns | 35.1 ns | 42.4 ns |
+| Peak intact-link current in a read | at most 250 uA | 92.8 uA | 61.6 uA | 146.9 uA | 77.4 uA | 48.9 uA |
 | Normal-read threshold against 200 ohm, both sides | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.20 | 0.22 |
-| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.28 | | | | 0.20 to 0.40 |
-| Verify threshold, DIN 1 and DIN 0, rest of row intact and blown | 5 to 15 kohm | 8.22 to 8.30 | 9.85 to 9.95 | 6.80 to 6.94 | 7.94 to 8.18 | 7.94 to 8.18 |
-| Verify threshold, 10 mismatch samples, four cases | 5 to 15 kohm | | 9.17 to 10.37 | 6.57 to 7.14 (9 of 10 samples) | | |
+| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.28 | | | | 0.20 to 0.43 |
+| Verify threshold, DIN 1 and DIN 0, rest of row intact and blown | 5 to 15 kohm | 8.23 to 8.31 | 9.80 to 10.00 | 6.79 to 6.92 | 7.94 to 8.02 | 7.85 to 8.00 |
+| Verify threshold, 10 mismatch samples, four cases | 5 to 15 kohm | | 9.26 to 10.68 | 6.57 to 7.18 | | |
 | Program current into 200 ohm at 4.75 V | at least 10 mA | | 11.98 mA | | | |
 | Program current into 120 ohm at 5.25 V | at most 25 mA | | | 21.35 mA | | |
 | Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.19 mA | | | | |
-| Peak link current, every supply order rising and falling (project row) | at most 250 uA | 43.8 uA | 20.9 uA | 112.2 uA | 106.0 uA | 37.9 uA |
-| Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 89 uA | 60 uA | 139 uA | 74 uA | 47 uA |
+| Peak link current, every supply order rising and falling (project row) | at most 250 uA | 43.7 uA | 20.8 uA | 112.6 uA | 106.0 uA | 37.8 uA |
+| Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 89 uA | 60 uA | 138 uA | 74 uA | 47 uA |
 
-A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.1 % (ss). The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current`, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners are recorded in `doc/crossings.rst`, from a run that was stopped unfinished. The model, the sequencer's benches and the datasheet are not built yet and stand in `signoff/pending`.
+A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.4 % (ss). The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current`, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners are recorded in `doc/crossings.rst`. The model, the sequencer's benches and the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Use
 
@@ -98,7 +98,7 @@ In simulation every link of the array is the bench model in `benches/models/link
 |---|---|---|
 | `read` | errors, t_access_ns, i_link_peak_ua | In one transient, the checkerboard and then its inverse as link values. Each row is read in verify with DIN 1 and with DIN 0, and the four rows are read back to back in normal mode as at power-up. `tolfuse/measure.py` decodes DOUT and times every DOUT edge |
 | `normal_threshold` | r_kohm (BL and BLB side) | One transient with a read every 300 ns. The BL link of row 3, column 7 and the BLB link of column 6 are searched together against 200 ohm partners, 0.2 to 2.5 kohm in log steps to 2 %, each decision on a read that follows an earlier one |
-| `verify_threshold` | r_kohm (four cases) | One transient with a read every 300 ns. The bit of row 2, column 4 is searched with DIN 1 and DIN 0, each with the other seven cells of the row all intact and all blown, 2.5 to 30 kohm to 2 % |
+| `verify_threshold` | r_kohm (four cases) | One transient with a read every 300 ns. The bit of row 2, column 4 is searched with DIN 1 and DIN 0, each with the other seven cells of the row all intact and all blown, 2.5 to 30 kohm to 2 %. Each test value is placed from the held inputs of the read before, and each bracket closes on two decided reads |
 | `program` | i_200_ma, i_120_ma, i_link_after_program_ua | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls |
 | `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles |
 | `power_up` | i_link_peak_ua | Four transients (100 ns and 2 us ramps, PGM low and PGM pulsing) of six phases each, in which the supplies rise and fall in every order, each supply falling first and alone, with a program pulse under way when they fall: 48 cases |
@@ -107,20 +107,20 @@ In simulation every link of the array is the bench model in `benches/models/link
 
 ### Run time
 
-The table gives the run time of each bench in the clean-clone run above, summed by `python3 -m tolfuse.bench_times build/signoff/tolfuse` from the file times of each ngspice run (ngspice prints no elapsed time for a deck with a control section). Every run is one thread, but that run had ten runs on 8 cores for most of its length (a scratch `make crossings` ran beside it), so these figures are wall times under load and somewhat above the runs' CPU time. The two unfinished runs count only to their last log line. The whole `.ci/run` took 3512 s (59 minutes).
+The table gives the run time of each bench in the clean-clone run above, summed by `python3 -m tolfuse.bench_times build/signoff/tolfuse` from the file times of each ngspice run (ngspice prints no elapsed time for a deck with a control section). Every run is one thread. Sign-off kept all 8 cores busy for most of the run, and under that load each run took about 1.5 to 1.8 times as long as alone: `write_read` took 12.4 to 13.8 minutes a corner here against 7.5 minutes at tt with two other runs beside it, and `read` 2.8 to 3.2 minutes against 1.9 to 2.1. The sum, 152 minutes, matches the whole `.ci/run`'s user time (152 CPU-minutes, which also holds the tests and the array's sign-off). The whole `.ci/run` took 1237 s (20.6 minutes) of wall time.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| `write_read` | 5 | 102.2 | 21.5 |
-| `verify_threshold` | 25 | 82.6 | 27.2 (ff sample 8, timed out) |
-| `power_up` | 5 | 34.3 | 8.9 |
-| `normal_threshold` | 25 | 29.3 | 2.0 |
-| `read` | 5 | 20.3 | 7.7 |
-| `program` | 12 | 6.3 | 0.7 |
-| `supply` | 1 | 1.6 | 1.6 |
-| all | 78 | 276.8 | |
+| `write_read` | 5 | 65.3 | 13.8 |
+| `verify_threshold` | 25 | 30.5 | 1.5 |
+| `normal_threshold` | 25 | 21.1 | 1.4 |
+| `power_up` | 5 | 14.9 | 3.2 |
+| `read` | 5 | 14.8 | 3.2 |
+| `program` | 12 | 4.7 | 0.4 |
+| `supply` | 1 | 0.7 | 0.7 |
+| all | 78 | 152.0 | |
 
-That is far over the 100 CPU-minutes that the plan budgets for the models configuration, and `write_read` takes about 20 minutes a corner against its 6. The attempts to cut it (a longer tester time unit, a looser truncation tolerance, device bypass, a cheaper link model) are recorded in `doc/design_notes.rst`; none was safe or gave a saving. On 2 cores the same run would take about 140 minutes of bench time plus time-outs (an estimate, not run), beyond CI's limit. The budget stands open in `signoff/pending`. Every bench runs with ngspice's KLU solver; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC.
+That is over the 100 CPU-minutes that the plan budgets for the models configuration, and `write_read` stays above its 6 minutes a corner: each of its 36 program-verify cycles costs about 11 s of simulation (design notes). Measured alone or two at a time, the same benches add up to about 105 minutes, the load a 2-core machine would put on them, so CI there would take about 55 minutes of bench time plus the tests and the array's sign-off, within CI's 120 (an estimate from scratch runs, not run on 2 cores). The budget stands open in `signoff/pending`. Every bench runs with ngspice's KLU solver at a pivot threshold of 0.1; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC.
 
 ## Files
 
