@@ -44,7 +44,7 @@ The macro's run ended `SIGNOFF OPEN`: every row that has a bench was met at ever
 | Peak link current, every supply order rising and falling (project row) | at most 250 uA | 43.7 uA | 20.8 uA | 112.6 uA | 106.0 uA | 37.8 uA |
 | Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 89 uA | 60 uA | 138 uA | 74 uA | 47 uA |
 
-A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.4 % (ss). The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current`, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners are recorded in `doc/crossings.rst`. The model, the sequencer's benches and the datasheet are not built yet and stand in `signoff/pending`.
+A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.4 % (ss). The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current`, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners (ss at -40 C, ff at 125 C and 2.7 V, sf and fs at 125 C, and the resistors against the transistors) are recorded in `doc/crossings.rst`: 100 figures of the blocks' shortest benches, all met, from `make crossings` at commit 207d2c7. The model, the sequencer's benches and the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Use
 
