@@ -399,6 +399,11 @@ Write-read tester idle time
    10.9 s, so the cycles alone take about 392 s and the bench stays above its 6 minutes.
    A 50 ns tester unit, which would keep 10 MHz with 45 ns quiet steps, is not available,
    because a Verilog time unit must be 1, 10 or 100 of a unit.
+   With ngspice's truncation tolerance under XSPICE set back to the usual 7
+   (``xtrtol=7``) and the 1 fC charge tolerance of the other benches, scratch runs at tt
+   and ss had reached bit 24 and 25 of 32 after about 7 minutes (0 wrong so far, bit 13
+   flagged, bit 22 retried), on course for 9 to 10 minutes, so that pair brings nothing
+   and the runs were stopped.
 
 Verify search placed by the held inputs
    ``verify_threshold`` took 12 to 13 reads a run. It now takes the difference of column
