@@ -1,3 +1,5 @@
+.. Written by tolfuse/crossings.py (make crossings); do not edit.
+
 Crossing corners
 ================
 

@@ -51,6 +51,7 @@ def test_report_counts_misses():
     text, missed = crossings.report(values, [{"name": "access_time", "max": 100}], "abc1234", "2026-01-01")
     assert missed == 1
     assert "at most 100 ns" in text and "missed" in text and "abc1234" in text
+    assert text.startswith(".. Written by tolfuse/crossings.py")
 
 
 def test_missing_or_garbled_values_fail(tmp_path):

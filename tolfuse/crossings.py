@@ -113,7 +113,8 @@ def verdict(text, row):
 def report(values, rows, commit, date):
     """The reStructuredText table of every figure at every crossing."""
     limits = {row["name"]: row for row in rows}
-    lines = ["Crossing corners", "================", "",
+    lines = [".. Written by tolfuse/crossings.py (make crossings); do not edit.", "",
+             "Crossing corners", "================", "",
              f"Figures of ``make crossings`` on {date} at commit {commit}, on the netlists that the models",
              "configuration simulates. The corners are:", ""]
     lines += [f"- ``{corner['name']}``: {corner['about']}" for corner in CORNERS]

@@ -259,7 +259,7 @@ def merge_fingers(kept, path="extracted"):
         drain, gate, source, bulk = (node.lower() for node in nodes)
         key = (model.lower(), gate, bulk, frozenset((drain, source)), *(values.get(size) for size in FINGER_SIZES))
         if key not in groups:
-            groups[key] = (name, nodes, model, values, [])
+            groups[key] = (" ".join(words), nodes, model, values, [])
             order.append(key)
         first_drain = groups[key][1][0].lower()
         turned = {FINGER_AREAS[area] if drain != first_drain else area: value
@@ -270,10 +270,10 @@ def merge_fingers(kept, path="extracted"):
         if isinstance(entry, str):
             lines.append(entry)
             continue
-        name, nodes, model, values, fingers = groups[entry]
-        count = len(fingers)
+        card, nodes, model, values, fingers = groups[entry]
+        name, count = card.split()[0], len(fingers)
         if count == 1:
-            lines.append(" ".join([name, *nodes, model, *(f"{key}={value}" for key, value in values.items())]))
+            lines.append(card)
             continue
         merged = dict(values)
         for area in FINGER_AREAS:
