@@ -53,4 +53,37 @@ def test_log_without_deck_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path, capsys):
     assert bench_times.main([str(tmp_path)]) == 1
-    assert "no run.log" in capsys.readouterr().err
+    assert "no run.log or command.log" in capsys.readouterr().err
+
+
+def command(folder, bench, corner, seconds, cmd=True, deck_inside=None):
+    path = folder / "spec" / bench / corner / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("failures = 0\n")
+    os.utime(path, (START + seconds, START + seconds))
+    if cmd:
+        (path.parent / "command.log.cmd").write_text("cd . && python3 -m tolfuse.seq_sim bench\n")
+        os.utime(path.parent / "command.log.cmd", (START, START))
+    if deck_inside is not None:
+        log(path.parent / "inner", "block", "tt", deck_inside)
+    return path
+
+
+def test_command_benches_count_from_their_command_line(tmp_path):
+    log(tmp_path, "read", "tt", 120)
+    command(tmp_path, "model", "tt", 90, deck_inside=50)
+    command(tmp_path, "model", "ss", 30)
+    times = bench_times.collect(tmp_path)
+    assert times == {"read": {"tt": 120.0}, "model": {"tt": 90.0, "ss": 30.0}}
+
+
+def test_command_log_without_its_command_line_fails(tmp_path):
+    command(tmp_path, "seq_flow", "tt", 10, cmd=False)
+    with pytest.raises(bench_times.TimesError, match="no command.log.cmd"):
+        bench_times.collect(tmp_path)
+
+
+def test_command_log_older_than_its_command_line_fails(tmp_path):
+    command(tmp_path, "seq_flow", "tt", -3)
+    with pytest.raises(bench_times.TimesError, match="older than its command"):
+        bench_times.collect(tmp_path)

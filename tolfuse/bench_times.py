@@ -28,14 +28,29 @@ def seconds(log):
     return elapsed
 
 
+def command_seconds(log):
+    """Wall time of one command bench run: from its command line being written to the last line of its output."""
+    log = Path(log)
+    command = log.with_name("command.log.cmd")
+    if not command.is_file():
+        raise TimesError(f"{log}: no command.log.cmd beside it")
+    elapsed = log.stat().st_mtime - command.stat().st_mtime
+    if elapsed < 0:
+        raise TimesError(f"{log}: older than its command")
+    return elapsed
+
+
 def collect(folder):
     """{bench: {run folder below the bench: seconds}} of every run.log under folder."""
     folder = Path(folder)
-    logs = sorted(folder.rglob("run.log"))
-    if not logs:
-        raise TimesError(f"{folder}: no run.log below it")
+    commands = sorted(folder.rglob("command.log"))
+    command_folders = {log.parent for log in commands}
+    # decks that a command bench runs inside its own folder count in its command's time
+    decks = [log for log in sorted(folder.rglob("run.log")) if not any(parent in command_folders for parent in log.parents)]
+    if not decks and not commands:
+        raise TimesError(f"{folder}: no run.log or command.log below it")
     times = defaultdict(dict)
-    for log in logs:
+    for log, measure in [*((log, seconds) for log in decks), *((log, command_seconds) for log in commands)]:
         parts = log.relative_to(folder).parts
         if "spec" not in parts[:-1]:
             continue
@@ -43,7 +58,7 @@ def collect(folder):
         if len(where) < 2:
             raise TimesError(f"{log}: not in a BENCH/CORNER folder")
         prefix = "/".join(parts[:parts.index("spec")])
-        times[where[0]]["/".join(filter(None, [prefix, *where[1:]]))] = seconds(log)
+        times[where[0]]["/".join(filter(None, [prefix, *where[1:]]))] = measure(log)
     return dict(times)
 
 
@@ -60,7 +75,7 @@ def table(times):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sum the ngspice run times of a sign-off run, bench by bench.")
+    parser = argparse.ArgumentParser(description="Sum the run times of a sign-off run, bench by bench.")
     parser.add_argument("folder", nargs="?", default="build/signoff/tolfuse")
     args = parser.parse_args(argv)
     try:
