@@ -10,7 +10,7 @@ EXTRACTED := build/extracted/tolfuse_array.spice
 NETLIST := build/netlist/tolfuse_array.spice
 TESTER := build/sim/write_read_tester.vvp
 
-.PHONY: all setup netlist sim signoff test read threshold crossings array-gds trim-yield clean check-corner check-mode
+.PHONY: all setup netlist sim signoff test read threshold crossings characterise array-gds trim-yield seq-flow datasheet clean check-corner check-mode
 
 all: netlist sim
 
@@ -60,6 +60,12 @@ check-mode:
 threshold: check-mode check-corner setup all
 	signoff sim $(CONFIG) $(MODE)_threshold --corner $(CORNER) $(AT)
 
+# model parameters from block simulations at every corner, with latch mismatch and
+# held-input noise; writes tolfuse/model_corners.json
+characterise: setup all
+	signoff sim $(CONFIG) model_characterise --corner $(shell echo $(CORNERS) | tr ' ' ,) -j 4 --out build/characterise
+	$(PYTHON) -m tolfuse.characterise collect build/characterise --output tolfuse/model_corners.json
+
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: setup all
 	$(PYTHON) -m tolfuse.crossings
@@ -69,8 +75,23 @@ array-gds: setup $(GDS)
 	$(PYTHON) layout/plot_array.py --gds $(GDS) --output doc/array_layout.png
 	signoff run signoff/tolfuse_array.toml
 
-trim-yield:
-	@echo "error: 'make $@' is not built yet; it stands in signoff/pending" >&2; exit 1
+# the model's Monte Carlo of the program-verify procedure; writes doc/trim_yield.rst
+trim-yield: setup
+	$(PYTHON) -m tolfuse.trim_yield --output doc/trim_yield.rst
+
+# datasheet curves and table from a whole sign-off run, with two sweeps of its own;
+# RUN names that sign-off run in the table
+VALUES ?= build/signoff/tolfuse/spec/values.csv
+datasheet: setup all
+	@[ -n "$(RUN)" ] || { echo "error: set RUN to the sign-off run that made $(VALUES)" >&2; exit 2; }
+	signoff sim $(CONFIG) verify_threshold --corner tt --at temp=-40,27,125 --samples 0 --out build/datasheet/temperature
+	signoff sim $(CONFIG) program --corner ss,tt,ff --at vpgm=4.75,5.0,5.25 --samples 0 --out build/datasheet/supply
+	$(PYTHON) -m tolfuse.datasheet --values $(VALUES) --temperature build/datasheet/temperature/spec/values.csv \
+		--supply build/datasheet/supply/spec/values.csv --run "$(RUN)" --output doc
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners
+seq-flow: setup
+	$(PYTHON) -m tolfuse.seq_flow --work build/seq_flow
 
 clean:
 	rm -rf build

@@ -54,6 +54,10 @@ Cdout7 dout7 0 20f
 .param ri_r2c6a=150 ri_r2c6b=150
 .param ri_r2c7a=150 ri_r2c7b=150
 
+* The model bench searches only the first cases, the rest stay at 0.
+.param verify_cases=4
+.csparam verify_cases={verify_cases}
+
 .tran 0.5n 20u 0 10n
 
 .control
@@ -138,6 +142,9 @@ let previous_held = held
 * close the bracket. A bracket already within 4 % is split. The ends 2.5 and 30 kohm
 * hold by definition.
 foreach search 1 2 3 4
+  if $search gt verify_cases
+    break
+  end
 
   * set the case
   if $search eq 2

@@ -468,3 +468,38 @@ Program NMOS fingers simulated one by one
    (the kit's mismatch term divides by sqrt(l w mult), so a sample keeps the fingers'
    spread), as LVS joins them. The array keeps 128 transistors.
 
+Sequencer benches
+-----------------
+
+Order check counted a same-step move twice or not at all
+   The first strobe order check in ``benches/seq_bench.sv`` judged a move of A, DIN or
+   VFY from the present level of PGM and RD. When a move and an edge fell in the same
+   time step, whichever process ran second already saw the other's new value, so a move
+   with a rising edge was counted twice and a move with a falling edge was missed (the
+   case ``tests/cases/strobe_order_check.sv``). Each process now judges only from the
+   edge and move times that the others have recorded, and the case counts each of the
+   seven planted violations once.
+
+Reset test saw no reset on the RTL
+   With rst_n low from time 0 and the clock held low, every output of the RTL stayed
+   unknown, while the gate netlist's flops cleared at once. An RTL flop written as
+   ``always_ff @(posedge clk or negedge rst_n)`` acts only on an edge of rst_n, and a
+   variable that starts at 0 has none. The reset test now drops rst_n from a defined
+   high level, and both views then count no unknown output.
+
+Read model
+----------
+
+Latch offset deck with REF at its full size
+   The first latch offset deck fed REF through an eighth of the bitline's resistance into
+   eight times its capacitance, as REF looks from the reference legs, and gave an offset of
+   3.45 mV at tt in verify with nominal devices. The charge of its one REF-side input
+   switch then went into eight bitlines' worth of capacitance, while in the macro all
+   eight INN switches open together into REF, so each sees one bitline's share. The deck
+   now gives REF the same resistance and capacitance as BL, and the offset is 0.30 mV
+   (scratch runs of ``benches/model/latch.sp`` at tt, schematic).
+
+Timing deck at a fine print step
+   ``benches/model/timing.sp`` took 57 s at tt with a 0.1 ns print step and no largest
+   step. With a 1 ns print step and a 5 ns largest step it took 9 s, and the verify
+   development time moved from 15.029 to 15.019 ns (scratch runs, schematic).
