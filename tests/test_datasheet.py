@@ -1,0 +1,73 @@
+"""Datasheet tables"""
+
+from pathlib import Path
+
+import pytest
+
+from tolfuse import datasheet
+from tolfuse.datasheet import DatasheetError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_reads_every_value_by_row_and_corner():
+    values = datasheet.read_values(CASES / "values_small.csv")
+    assert values["threshold_verify"]["tt"] == [8.31, 8.23]
+    assert values["threshold_verify_mismatch"]["ff sample 2"] == [6.57]
+
+
+def test_spread_takes_the_extremes_and_the_typical_range():
+    values = datasheet.read_values(CASES / "values_small.csv")
+    low, typical, high = datasheet.spread(values["threshold_verify"])
+    assert (low, typical, high) == (6.79, (8.23, 8.31), 10.0)
+
+
+@pytest.mark.parametrize("order", [[1.0, 3.0], [3.0, 1.0]])
+def test_spread_in_either_order(order):
+    assert datasheet.spread({"ss": order, "tt": [2.0]}) == (1.0, (2.0, 2.0), 3.0)
+    assert datasheet.by_corner({"ss": order}) == {"ss": (1.0, 3.0)}
+
+
+def test_a_row_without_a_typical_corner_has_no_typical():
+    assert datasheet.spread({"ss": [4.0]})[1] is None
+
+
+def test_sweep_sorts_by_the_swept_value():
+    values = datasheet.read_values(CASES / "values_small.csv")
+    points = datasheet.sweep({key: part for key, part in values["program_current_min"].items() if key.startswith("ss")}, "vpgm")
+    assert points == [(4.75, 11.98, 11.98), (5.25, 13.66, 13.66)]
+    with pytest.raises(DatasheetError):
+        datasheet.sweep({"ss": [1.0]}, "vpgm")
+
+
+def test_corner_and_temperature_of_a_where():
+    assert datasheet.corner_of("tt temp=-40.0") == "tt"
+    assert datasheet.qualifier("tt temp=-40.0", "temp") == -40.0
+
+
+def test_table_names_limit_figures_and_source():
+    values = datasheet.read_values(CASES / "values_small.csv")
+    limits = [{"name": "threshold_verify", "about": "Verify threshold", "min": 5.0, "max": 15.0, "unit": "kohm"},
+              {"name": "model_agreement", "about": "Model", "max": 15, "unit": "%"}]
+    text = datasheet.characteristics(values, limits, "a test run")
+    assert "   * - Verify threshold\n     - 5 to 15\n     - 6.79\n     - 8.23 to 8.31\n     - 10\n" in text
+    assert "no figure in this run" in text
+    assert "Written by tolfuse/datasheet.py" in text
+
+
+def test_every_locked_row_is_read():
+    names = [row["name"] for row in datasheet.rows(Path(__file__).parent.parent)]
+    assert "threshold_verify" in names and "power_up_link_current" in names
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nthreshold_verify,tt,eight\n", "name,value\nx,1\n", "row,where,value\n"])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
