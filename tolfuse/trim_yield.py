@@ -174,7 +174,7 @@ def report(results, law, seed, words):
     lines = [
         ".. Written by tolfuse/trim_yield.py (make trim-yield); do not edit.",
         "",
-        f"Run of `make trim-yield` on {datetime.date.today().isoformat()} at commit {commit()}: {words} words of {BITS} bits "
+        f"Run of ``make trim-yield`` on {datetime.date.today().isoformat()} at commit {commit()}: {words} words of {BITS} bits "
         f"for each spread, seed {seed}, model parameters from tolfuse/model_corners.json. "
         f"The tester programs at {TESTER_CORNER} with {law.v_program:g} V through {law.r_path:g} ohm, and a link blows while "
         f"it carries at least {law.i_blow * 1e3:g} mA. Intact links are uniform from {law.r_intact_low:g} to "
