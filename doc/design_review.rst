@@ -73,7 +73,11 @@ Plan review
      - moderate
      - A, DIN and VFY need 20 ns of setup and hold. The sequencer sets them one clock
        before each strobe and holds them one clock after it.
-     - ``write_read``. Met: ``write_read`` has no wrong bit at any corner, schematic.
+     - ``write_read``, and ``seq_bench``, which times A, DIN and VFY against every rising
+       and falling edge of RD and PGM and needs them one clock before and after. Met:
+       ``write_read`` has no wrong bit at any corner (extracted array), and ``seq_bench``
+       reports no failure. The planted fault ``tests/faults/seq_din_with_strobe.patch``
+       (DIN flipped on the edge that raises RD) gives 43 failures in a scratch run.
    * - 9
      - A retry into a partly blown link drives only 0.9 to 3.8 mA, so a bench link that
        changes above a set current, and a yield model that draws afresh, overstate yield.
@@ -81,7 +85,11 @@ Plan review
      - One law for the bench link model: a link blows once current above i_blow has
        flowed for t_blow in all, and a link blown to a few kohm never blows further.
      - ``write_read`` with bit 13 left at 3 kohm (must end flagged) and bit 22 needing a
-       retry. The yield model is not built yet. Met in ``write_read`` at every corner: bit 13 ends flagged after four pulses and bit 22 passes after two. The yield model is not built yet.
+       retry, ``seq_bench`` with a link left at 3 kohm, and ``make trim-yield``. Met in
+       ``write_read`` at every corner: bit 13 ends flagged after four pulses and bit 22
+       passes after two. ``seq_bench``'s partly blown link ends flagged after four
+       pulses. The trim-yield Monte Carlo applies the same law (a pulse blows a link only
+       while it carries 5 mA), and its tests hold a 3 kohm link flagged.
    * - 10
      - The mismatch rows ran at typical only, though each threshold is nearest its limit
        at another corner.
@@ -175,9 +183,8 @@ from its extraction, in the clean-clone CI run named in the README.
        blows and every bit ends flagged.
      - serious
      - A pin value of 0 now selects 2000 cycles, 200 us at 10 MHz.
-     - A scratch Icarus run gave 200 us at pin 0 and 2.5 us at pin 25. The sequencer's
-       own bench, which is to measure it, is not built yet and stands in
-       ``signoff/pending``.
+     - ``seq_bench`` measures PGM's width at pin 0 and at pin 20. Met: 200,000 ns and
+       2,000 ns (scratch run of ``signoff sim`` on the RTL).
    * - 18
      - The hold capacitors keep the last read's voltage, so four back-to-back normal
        reads at ff dump it through the next row's intact link (239 uA).

@@ -48,7 +48,7 @@ A threshold printed as 0.20 kohm lies at the bottom of the searched range: the b
 
 ## Use
 
-You need the tools of the `chip` machine image: ngspice 45 with its `d_cosim` code model, Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the tools of the `chip` machine image: ngspice 45 with its `d_cosim` code model, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Magic, Netgen, KLayout with its Python module, Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 These two commands do all the set-up (Python packages from `requirements.txt`, the array GDS, its extraction, the array netlist and the tester) on a fresh machine:
 
@@ -68,8 +68,12 @@ Other targets:
 | `make array-gds` | Draws `build/gds/tolfuse_array.gds`, redraws `doc/array_layout.png`, and runs the analog sign-off (DRC, LVS, extraction, link resistance) |
 | `make netlist` | Writes `build/netlist/tolfuse_array.spice` from the extracted array |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
+| `make seq-flow` | Runs the sequencer through the stock OpenROAD flow in `build/seq_flow` and prints its route violations and slack |
+| `make characterise` | Runs the model's block simulations at every corner, the sense amplifier's mismatch run and its noise estimate, and writes the model's parameter file |
+| `make trim-yield` | Runs the model's Monte Carlo of the program-verify procedure and writes `doc/trim_yield.rst` |
+| `make datasheet` | Draws the datasheet's curves and writes its table of characteristics from a sign-off run |
 
-Corners are `tt`, `ss`, `ff`, `slown_cold` and `slowp_cold`, as locked in `signoff/tolfuse.limits.toml`. An unknown corner or mode stops with an error. `make trim-yield` is not built yet and says so.
+Corners are `tt`, `ss`, `ff`, `slown_cold` and `slowp_cold`, as locked in `signoff/tolfuse.limits.toml`. An unknown corner or mode stops with an error.
 
 ## Ports
 
@@ -103,6 +107,10 @@ In simulation every link of the array is the bench model in `benches/models/link
 | `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles |
 | `power_up` | i_link_peak_ua | Four transients (100 ns and 2 us ramps, PGM low and PGM pulsing) of six phases each, in which the supplies rise and fall in every order, each supply falling first and alone, with a program pulse under way when they fall: 48 cases |
 | `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads every row back at the read supply. Bit 13 blows only to 3 kohm and must end flagged after four pulses; bit 22 needs a retry |
+| `model` | error_pct | Runs the model's block decks in `benches/model/` at the corner (load and read NMOS I-V, the reference leg through its return switch, development time, bitline capacitance with the extracted wire), predicts the verify threshold with `tolfuse/model.py`, searches the macro's own verify threshold (the first case of `verify_threshold`) and compares the two |
+| `seq_bench` | failures | The sequencer in Icarus around the macro's behavioural view (`views/tolfuse.sv`): pulse width at the default and at a set length, a bit that blows at once, one that needs a retry, one left partly blown and one that never blows (flagged after four pulses), a partner open from the start, back-to-back bits, A, DIN and VFY one clock before and after every strobe, and a reset in mid-pulse that drops PGM at once |
+| `seq_reset` | unknown_outputs | Outputs of the sequencer that are unknown or floating after reset, on the RTL and on its Yosys netlist of sky130_fd_sc_hd cells |
+| `seq_flow` | route_violations, setup and hold slack | The kit's stock OpenROAD flow on sky130_fd_sc_hd, then OpenSTA on the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time, with a 5 % derate |
 | `array_links` | r_ohm | Analog configuration: every intact link of the extracted array with its two contact heads, at the corner's temperature and at -40 and 125 C |
 
 ### Run time
@@ -130,6 +138,8 @@ That is over the 100 CPU-minutes that the plan budgets for the models configurat
 | `layout/` | The array's drawing script on `klayout.db` and the script that draws `doc/array_layout.png` |
 | `benches/` | Plain ngspice benches, one per figure group, the bench link model, the write-read tester and block benches |
 | `rtl/` | The program-verify sequencer in SystemVerilog |
+| `views/` | The macro's behavioural Verilog view, for simulation only |
+| `flow/` | The sequencer's configuration and constraints for the stock OpenROAD flow, and its timing script |
 | `tolfuse/` | The array netlist script, the bench measurements, the crossing runs and the bench time table |
 | `signoff/` | The two sign-off configurations, their locked limits and the list of open items |
 | `doc/` | Design review, design notes, the crossing figures and the array picture |
