@@ -55,6 +55,22 @@ def test_table_names_limit_figures_and_source():
     assert "Written by tolfuse/datasheet.py" in text
 
 
+def test_stretch_goal_is_the_larger_deviation_from_typical():
+    # 8 kohm typical, 6 and 11 kohm at the extremes: 25 % below, 37.5 % above
+    for low, high, expected in ((6.0, 11.0, "37.5"), (5.0, 9.0, "37.5")):
+        values = {"verify_typical": {"tt": [8.0]}, "threshold_verify": {"tt": [8.0], "ss": [high], "ff": [low]}}
+        limits = [{"name": "verify_typical", "stretch": True, "min": 5.0, "max": 15.0}]
+        text = datasheet.characteristics(values, limits, "a test run")
+        assert f"     - {expected}\n     - %" in text
+        assert "Verify threshold at" not in text
+
+
+def test_a_sequencer_row_names_its_one_run():
+    text = datasheet.characteristics({"sequencer_hold_fast": {"tt": [0.17]}},
+                                     [{"name": "sequencer_hold_fast", "about": "Hold slack", "min": 0, "unit": "ns"}], "a test run")
+    assert "     - 0.17\n     - \n     - 0.17\n     - ns\n     - ff, -40 C, 1.95 V Liberty\n" in text
+
+
 def test_every_locked_row_is_read():
     names = [row["name"] for row in datasheet.rows(Path(__file__).parent.parent)]
     assert "threshold_verify" in names and "power_up_link_current" in names

@@ -24,6 +24,18 @@ SOURCE = {
 }
 
 
+# rows that run once, with no analog corner
+ONE_RUN = {
+    "sequencer_bench": "one run",
+    "sequencer_reset": "one run",
+    "sequencer_routing": "one run",
+    "sequencer_setup_slow": "ss, 100 C, 1.60 V Liberty",
+    "sequencer_hold_slow": "ss, 100 C, 1.60 V Liberty",
+    "sequencer_setup_fast": "ff, -40 C, 1.95 V Liberty",
+    "sequencer_hold_fast": "ff, -40 C, 1.95 V Liberty",
+}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -113,17 +125,30 @@ def characteristics(values, limits, run):
     ]
     for row in limits:
         name = row["name"]
-        about = row.get("about", name) + (" (stretch)" if row.get("stretch") else "")
+        if row.get("stretch"):
+            continue
         unit = row.get("unit", "")
         if name not in values:
             cells = ["no figure in this run", "", "", ""]
+        elif name in ONE_RUN:
+            low, _, high = spread(values[name])
+            cells = [number(low), "", number(high), ONE_RUN[name]]
         else:
             low, typical, high = spread(values[name])
             corners = sorted({corner_of(where) for where in values[name]}, key=lambda corner: CORNERS.index(corner) if corner in CORNERS else 99)
             typical_text = "" if typical is None else number(typical[0]) if typical[0] == typical[1] else f"{number(typical[0])} to {number(typical[1])}"
             cells = [number(low), typical_text, number(high), ", ".join(corners)]
-        lines += [f"   * - {about}", f"     - {limit_text(row)}", f"     - {cells[0]}", f"     - {cells[1]}",
+        lines += [f"   * - {row.get('about', name)}", f"     - {limit_text(row)}", f"     - {cells[0]}", f"     - {cells[1]}",
                   f"     - {cells[2]}", f"     - {unit}", f"     - {cells[3]}", f"     - {SOURCE.get(name, EXTRACTED)}"]
+
+    # stretch goal: the verify threshold's spread about its typical value
+    if "verify_typical" in values and "threshold_verify" in values:
+        typical = min(value for part in values["verify_typical"].values() for value in part)
+        low, _, high = spread(values["threshold_verify"])
+        deviation = 100 * max(high / typical - 1, 1 - low / typical)
+        lines += ["   * - Verify threshold's largest deviation from its typical value (stretch goal)", "     - at most 25",
+                  "     - ", "     - ", f"     - {deviation:.1f}", "     - %", "     - tt, ss, ff, slown_cold, slowp_cold",
+                  f"     - {EXTRACTED}"]
     return "\n".join(lines) + "\n"
 
 
@@ -168,7 +193,7 @@ def plots(values, temperature, supply, folder):
         axis.plot(xs, high, "_", color=color, markersize=10)
 
     def corners_axis(axis):
-        axis.set_xticks(range(len(CORNERS)), CORNERS)
+        axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8, rotation=20)
         axis.set_xlim(-0.6, len(CORNERS) - 0.4)
         axis.grid(alpha=0.3)
 

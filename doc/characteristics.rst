@@ -1,0 +1,199 @@
+.. Written by tolfuse/datasheet.py (make datasheet); do not edit.
+
+Figures of the clean-clone run of .ci/run at commit 6263deb on 2026-12-23. Minimum and maximum are taken over every corner and mismatch sample at which sign-off runs the row, and typical is the value at tt where the row runs there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Source
+   * - Pattern programmed and read back, whole circuit, typical
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - tt
+     - extracted array, other blocks schematic
+   * - Pattern programmed and read back, whole circuit
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Bit errors reading checkerboard and inverse, normal and verify modes
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Access time, RD to DOUT
+     - at most 100
+     - 22.5
+     - 31.2
+     - 43.6
+     - ns
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Peak current through an intact link during read
+     - at most 250
+     - 48.9
+     - 92.8
+     - 147
+     - uA
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Normal-read threshold against a 200 ohm partner
+     - at most 2
+     - 0.202
+     - 0.202
+     - 0.221
+     - kohm
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Normal-read threshold, mismatch samples
+     - at most 2
+     - 0.202
+     - 0.202 to 0.279
+     - 0.427
+     - kohm
+     - tt, slowp_cold
+     - extracted array, other blocks schematic
+   * - Verify threshold
+     - 5 to 15
+     - 6.79
+     - 8.23 to 8.31
+     - 10
+     - kohm
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Verify threshold, mismatch samples
+     - 5 to 15
+     - 6.57
+     - 
+     - 10.7
+     - kohm
+     - ss, ff
+     - extracted array, other blocks schematic
+   * - Program current into a 200 ohm link at 4.75 V
+     - at least 10
+     - 12
+     - 
+     - 12
+     - mA
+     - ss
+     - extracted array, other blocks schematic
+   * - Program current into a 120 ohm link at 5.25 V
+     - at most 25
+     - 21.3
+     - 
+     - 21.3
+     - mA
+     - ff
+     - extracted array, other blocks schematic
+   * - Total supply current, one 20 ns read every 200 ns
+     - at most 0.7
+     - 0.19
+     - 0.19
+     - 0.19
+     - mA
+     - tt
+     - extracted array, other blocks schematic
+   * - Model verify threshold against the transistors, same corner
+     - at most 15
+     - 0.168
+     - 0.703
+     - 1.51
+     - %
+     - tt, ss, ff, slown_cold, slowp_cold
+     - model against the extracted array
+   * - Sequencer bench failures
+     - at most 0
+     - 0
+     - 
+     - 0
+     - 
+     - one run
+     - RTL, Icarus
+   * - Unknown outputs after reset, Icarus
+     - at most 0
+     - 0
+     - 
+     - 0
+     - 
+     - one run
+     - RTL and synthesised netlist, Icarus
+   * - Routing violations after the stock flow
+     - at most 0
+     - 0
+     - 
+     - 0
+     - 
+     - one run
+     - routed sequencer, OpenROAD
+   * - Setup slack, slow Liberty corner, 5% derate
+     - at least 0
+     - 66.2
+     - 
+     - 66.2
+     - ns
+     - ss, 100 C, 1.60 V Liberty
+     - routed sequencer, OpenROAD
+   * - Hold slack, slow Liberty corner, 5% derate
+     - at least 0
+     - 0.432
+     - 
+     - 0.432
+     - ns
+     - ss, 100 C, 1.60 V Liberty
+     - routed sequencer, OpenROAD
+   * - Setup slack, fast Liberty corner, 5% derate
+     - at least 0
+     - 68.8
+     - 
+     - 68.8
+     - ns
+     - ff, -40 C, 1.95 V Liberty
+     - routed sequencer, OpenROAD
+   * - Hold slack, fast Liberty corner, 5% derate
+     - at least 0
+     - 0.173
+     - 
+     - 0.173
+     - ns
+     - ff, -40 C, 1.95 V Liberty
+     - routed sequencer, OpenROAD
+   * - Peak current through any link while the supplies come up in every order
+     - at most 250
+     - 20.8
+     - 43.7
+     - 113
+     - uA
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Peak current through any link in a read raised 2 ns after a program pulse ends
+     - at most 250
+     - 46.9
+     - 89.4
+     - 138
+     - uA
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic
+   * - Verify threshold's largest deviation from its typical value (stretch goal)
+     - at most 25
+     - 
+     - 
+     - 21.4
+     - %
+     - tt, ss, ff, slown_cold, slowp_cold
+     - extracted array, other blocks schematic

@@ -1,0 +1,304 @@
+tolfuse datasheet
+=================
+
+tolfuse is a 32-bit one-time-programmable memory for SKY130, built to hold the
+production trim word of an automotive power-management chip. Each bit is a pair of
+polysilicon links, and exactly one link of the pair is blown when the bit is
+programmed. A normal read compares the two links of a cell, so the bit needs no
+reference and reads at every corner from -40 to 125 C. A verify read compares the
+selected link with an on-chip reference of about 8.7 kohm, so that a link blown too
+little is caught on the tester rather than in the field. The array is 4 rows of 8
+cells. Programming is done once, on the tester, by the program-verify sequencer
+``tolfuse_seq`` that comes with the macro.
+
+The macro is a hard block on the kit's 5 V devices. Its cell array is drawn and
+extracted, and every figure in this datasheet that comes from a transistor-level run
+was simulated with that extracted array and the other blocks as schematics.
+
+Ports and supplies
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 2.7 to 5.5 V read, 4.75 to 5.25 V program
+     - Program current, and the drivers of SL, PD and PDB
+   * - V2V
+     - supply
+     - 1.8 to 2.2 V, through 50 ohm
+     - Read wordlines, bitline loads, reference, sense amplifiers, control
+   * - VCCD
+     - supply
+     - 1.6 to 1.95 V
+     - Input receivers and DOUT buffers
+   * - VSS
+     - ground
+     -
+     -
+   * - A[4:0]
+     - input
+     - VCCD
+     - A[4:3] selects the row, A[2:0] the column of a program pulse
+   * - DIN
+     - input
+     - VCCD
+     - Program: 1 blows the BL-side link, 0 the BLB-side link. Verify: selects the link
+       that is compared with the reference
+   * - PGM
+     - input
+     - VCCD
+     - Program pulse. The addressed link conducts while PGM is high
+   * - RD
+     - input
+     - VCCD
+     - A rising edge starts a self-timed read of the row A[4:3]
+   * - VFY
+     - input
+     - VCCD
+     - 1 makes the read a verify read
+   * - DOUT[7:0]
+     - output
+     - VCCD
+     - Data of the 8 columns of the row read, held until the next read
+
+Bit k of the trim word is the cell at row k / 8, column k mod 8. In a normal read
+DOUT[c] is 1 when the BL-side link of cell c is blown, so a bit programmed with DIN 1
+reads 1. In a verify read DOUT[c] is 1 when the link that DIN selects is above the
+verify threshold.
+
+The supplies can come up and go down in any order. Programming is disarmed at
+power-up and while VCCD is below its valid level, and it arms once PGM has been seen
+low with VCCD valid. A clamp holds every SL switch off and every PD line low while V2V
+is below about 1.2 V, and a V2V that drops during a program pulse ends the pulse. The
+power-on reset of the control logic lasts up to 500 ns after V2V is up (slowp_cold), so
+the first read or program pulse must come at least 800 ns after the supplies are
+valid, as every bench applies it.
+
+Timing
+------
+
+A, DIN and VFY are captured at the rising edge of RD or PGM, and need 20 ns of setup
+and 20 ns of hold around it. PGM acts on its rising edge only. PGM is ignored during a
+read, and RD is ignored while PGM is high. A read that starts within the recovery time
+after PGM falls is held back until the programmed row's SL is back at 0 V, and then
+runs as usual, so a read raised 2 ns after a pulse returns correct data later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Setup and hold of A, DIN and VFY at the rising edge of RD or PGM
+     - at least 20 ns
+   * - Access time, rising RD to valid DOUT, worst corner
+     - 43.6 ns at ss (at most 100 ns)
+   * - Read cycle, one read after another
+     - 200 ns
+   * - Program pulse, as the sequencer applies it
+     - 200 us by default (2000 cycles of its 10 MHz clock), or the length set on its
+       pulse pin
+   * - First access after the supplies are valid
+     - 800 ns
+
+The sequencer runs on a 10 MHz clock. It sets A, DIN and VFY one clock (100 ns)
+before each rising edge of PGM or RD and holds them one clock after it, which leaves
+80 ns of margin on either side of the macro's 20 ns. RD is high for one clock, and
+the sequencer samples DOUT three clocks (300 ns) after RD rises, well after the worst
+access time.
+
+Electrical characteristics
+--------------------------
+
+The table below holds every row of the specification and the project's own rows, as
+the sign-off run named in its first line printed them. The corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - V2V
+     - VCCD
+     - Program supply
+   * - tt
+     - typical
+     - 3.3 V
+     - 27 C
+     - 2.0 V
+     - 1.8 V
+     - 5.0 V
+   * - ss
+     - slow, resistors high
+     - 2.7 V
+     - 125 C
+     - 1.8 V
+     - 1.6 V
+     - 4.75 V
+   * - ff
+     - fast, resistors low
+     - 5.5 V
+     - -40 C
+     - 2.2 V
+     - 1.95 V
+     - 5.25 V
+   * - slown_cold
+     - slow 5 V NMOS, fast 5 V PMOS
+     - 5.5 V
+     - -40 C
+     - 1.8 V
+     - 1.6 V
+     - 5.25 V
+   * - slowp_cold
+     - slow 5 V PMOS, fast 5 V NMOS
+     - 2.7 V
+     - -40 C
+     - 1.8 V
+     - 1.6 V
+     - 4.75 V
+
+.. include:: characteristics.rst
+
+The verify threshold moves with the reference's high-resistance poly, with
+temperature and with the latch's offset. It stays between 5 and 15 kohm at every
+corner and mismatch sample:
+
+.. image:: plot_verify_threshold.png
+
+The normal-read threshold is the blown-link resistance at which a bit first reads as
+blown against a 200 ohm partner. It lies at the bottom of the searched range at most
+corners, so a link 2 % above its partner already reads as blown:
+
+.. image:: plot_normal_threshold.png
+
+The read current through an intact link is held by the 50 ohm feed of V2V and the
+load sizes, and stays below 250 uA in every read, in a read raised just after a
+program pulse and while the supplies rise and fall in any order:
+
+.. image:: plot_link_current.png
+
+The program current at the far cell (200 ohm link) and the near cell (120 ohm link)
+over the program supply:
+
+.. image:: plot_program_current.png
+
+The curves are drawn by ``python3 -m tolfuse.datasheet`` from sign-off's
+``spec/values.csv`` of the run named in the table, and from two further runs made by
+hand with ``signoff sim``: ``verify_threshold`` at tt over -40, 27 and 125 C, and
+``program`` at ss, tt and ff over a program supply of 4.75, 5.0 and 5.25 V.
+
+Link model
+----------
+
+The kit has no model of a link blowing. The simulations use a bench model in which a
+link keeps its intact value until a current of at least 5 mA has flowed through it
+for 1 us in all, and then takes its blown value. A pulse below 5 mA leaves the link as
+it is, so a link blown only part of the way, to a few kohm, never blows further. The
+5 mA and the 1 us are assumptions of this datasheet, not measured properties. The
+drawn link is a 2.5 um wide strip, which can be expected to need more current than a
+narrow one, so the blow current and time must be measured on silicon before the
+program supply and pulse length are fixed for production.
+
+Production trim procedure
+-------------------------
+
+You program the trim word on the tester with the sequencer ``tolfuse_seq``, clocked
+at 10 MHz, at 27 C with VDD at the program supply (4.75 to 5.25 V), V2V at 2.0 V and
+VCCD at 1.8 V. The sequencer is synthesised onto sky130_fd_sc_hd at 1.8 V beside the
+macro, and its macro-side outputs drive the macro's inputs directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. It drops PGM at once, also in mid-pulse
+   * - start
+     - input
+     - One clock high starts the program-verify procedure of one bit
+   * - address[4:0], data
+     - input
+     - Bit to program (row in address[4:3], column in address[2:0]) and its value
+   * - pulse_cycles[15:0]
+     - input
+     - Pulse length in clock cycles; 0 selects the default of 2000 (200 us)
+   * - dout[7:0]
+     - input
+     - The macro's DOUT
+   * - a[4:0], din, pgm, rd, vfy
+     - output
+     - To the macro's A, DIN, PGM, RD and VFY
+   * - busy, done
+     - output
+     - busy while a bit is in progress; done rises when it ends and stays high until the next start
+   * - flag
+     - output
+     - The bit failed verify after four pulses
+   * - pulses[2:0]
+     - output
+     - Pulses applied to the last bit
+
+1. Power up in any order and wait at least 800 ns. Hold the sequencer in reset
+   (``rst_n`` low) until its clock runs.
+2. Set the pulse pin (``pulse_cycles``) to 0 for the default 200 us pulse, or to the
+   length qualified for the product, in clock cycles.
+3. For each bit k from 0 to 31, set ``address`` to k and ``data`` to the bit's value,
+   and raise ``start`` for one clock. The sequencer applies a pulse, then verifies the
+   bit twice: with the bit's own DIN (the blown link must read above the verify
+   threshold) and with the inverse (the partner must read intact). If either fails it
+   pulses again, up to four pulses in all, and then raises ``flag``. Wait for
+   ``done``, and record ``flag`` and ``pulses``.
+4. Reject the part if any bit ends flagged. A flagged bit has a link left between
+   the blow limit and the verify threshold, or one that did not blow at all in four
+   pulses, and another pulse will not move it.
+5. Set VDD to the read supply and read each row in normal mode (VFY low). The four
+   rows must give the programmed word.
+
+A bit that passes its verify at the tester's corner reads correctly in normal mode at
+every corner, because the normal threshold is far below the lowest verify threshold.
+The model quantifies this margin below.
+
+Predicted yield
+---------------
+
+The yield comes from the model in ``tolfuse/model.py``, which predicts the verify and
+normal thresholds from the load currents, the read NMOS, the reference leg, the latch
+offset and the bitline capacitance of block simulations, and the probability that a
+bit reads wrong from the latch offset and the noise on the held inputs. The latch
+offset's sigma comes from a fixed-seed mismatch run of the sense amplifier, and the
+noise from a ``.noise`` analysis, which is an estimate (ngspice has no noise in a
+transient run). Against the transistors, the model's verify threshold agrees within 1.5 % at every
+corner (row ``model_agreement``, at most 15 %, in the run of the table above). The
+latch offset's sigma is 6.0 to 6.5 mV over the corners in 40 fixed-seed samples, and
+the noise estimate on the held inputs is 0.2 to 0.3 mV (``make characterise``,
+whose output ``tolfuse/model_corners.json`` the model reads). You can ask the model
+for one bit directly::
+
+    python -c "import tolfuse.model as m; print(m.bit_error(r_blown=6e3, mode='normal', corner='ss'))"
+
+which prints 0.0: a 6 kohm link against a 200 ohm partner is so far beyond the
+normal threshold that the probability lies below the smallest double.
+
+``make trim-yield`` runs the model's Monte Carlo of the procedure above with a fixed
+seed and a set count of words. The blown resistance of a link is assumed to be
+log-normal. A pulse that blows an intact link gives it a value drawn from that spread,
+and a share of pulses leaves the link as it was. The link law is that of the bench
+model: a pulse blows a link only while it carries at least 5 mA, which at 5.0 V
+through the tester's program path means a link below about 860 ohm. A link left
+higher never changes again. The spread of blown resistance is not known for this
+link, so the table shows how the figures move with it.
+
+.. include:: trim_yield.rst
