@@ -468,6 +468,22 @@ Program NMOS fingers simulated one by one
    (the kit's mismatch term divides by sqrt(l w mult), so a sample keeps the fingers'
    spread), as LVS joins them. The array keeps 128 transistors.
 
+CPU budget with every bench in place
+   With the model bench, its planted fault and the sequencer's three benches added,
+   the clean-clone run of 6263deb took 208.8 minutes of run time on 8 busy cores, and a
+   benchmark run of the macro's sign-off pinned to two cores took 155.4 (77 minutes of
+   wall time), against the 100 budgeted. ``write_read`` is 67.6 of those 155.4. Its tt
+   deck alone on one core took 656 s for 37,342 timepoints, 18 s a program-verify cycle,
+   of which the two verify reads take about 440 of some 720 timepoints (note above), so
+   a cycle cannot come near the 10 s that 6 minutes a corner allow while each read
+   costs what it does. ``method=gear`` in the ``write_read`` deck was slower: 13 bits in
+   5.5 minutes against 18 bits for the same deck with the trapezoidal rule, side by
+   side on two cores (scratch runs at tt, extracted array), so it was dropped. The
+   other benches are already at their fewest reads (``normal_threshold`` ends at its
+   first decision where the bit reads blown 2 % above its partner, ``verify_threshold``
+   places its tests from the held inputs), and the three rows with mismatch samples
+   and the locked corners fix the count of runs. The budget stays open.
+
 Sequencer benches
 -----------------
 

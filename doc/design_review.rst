@@ -173,11 +173,12 @@ from its extraction, in the clean-clone CI run named in the README.
      - Bench times of the clean-clone CI run in the README. Runs that crawled at
        slown_cold were mended at their cause (KLU's pivot threshold), the program NMOS
        fingers are simulated as one device each, the verify search places its tests from
-       the held inputs, and the write-read tester lost its idle clocks. Open: the models
-       configuration took 152 minutes of run time with all 8 cores busy and about 105
-       measured two or three runs at a time, against its 100 CPU-minutes, and
-       ``write_read`` 7.5 minutes a corner against 6 (12.4 to 13.8 under full load); it
-       stands in ``signoff/pending``. The whole CI took 20.6 minutes on 8 cores.
+       the held inputs, and the write-read tester lost its idle clocks. Open: with every
+       bench in place the models configuration took 155.4 minutes of run time in a
+       benchmark run pinned to two cores (77 minutes of wall time) and 208.8 with all 8
+       cores busy, against its 100 CPU-minutes, and ``write_read`` 11 to 15 minutes a
+       corner against 6; it stands in ``signoff/pending``. The whole CI took 30 minutes
+       on 8 cores, and comes to about 80 on 2, within the 120 at which a run fails.
    * - 17
      - With the pulse pin at 0 the sequencer's pulse is one clock, 100 ns, so nothing
        blows and every bit ends flagged.

@@ -4,6 +4,8 @@ tolfuse is a 32-bit differential paired eFuse OTP hard macro on SKY130. It holds
 
 The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so four SL drivers supply the program current for the whole array, and the per-column PD and PDB lines select which link of which cell blows. Every circuit is hand-written SPICE on the kit's 5 V devices (`g5v0d10v5`), with thin-oxide devices only in the DOUT buffers. The cell array is drawn by a `klayout.db` script and simulated from its extraction; the other blocks are schematics.
 
+The tester programs the macro through `tolfuse_seq`, a program-verify sequencer in SystemVerilog on sky130_fd_sc_hd at 1.8 V, which pulses a link, verifies it with the bit's own DIN and with the inverse, and flags the bit after four pulses. A Python model of the read path (`tolfuse/model.py`), fed by block simulations, predicts the thresholds and the probability that a bit reads wrong, and its Monte Carlo of the trim procedure gives the predicted yield in the datasheet, `doc/datasheet.rst`.
+
 ```
  A[4:0] DIN RD PGM VFY (VCCD)                              VDD  V2V  VCCD  VSS
         |
@@ -24,9 +26,9 @@ The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so fo
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-23 at commit 877d32d (`make signoff`), on 8 cores with nothing else running. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every bench simulates it from that extraction with bench links; the other blocks are schematics with junction areas. The drawn array, with its dummy ring, spines and tap ring, is 168.6 by 81.0 um (13,653 um2 in sign-off's figure), and its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads at 121.2 ohm (ff, -40 C) to 198.1 ohm (ss, 125 C) against the 120 to 200 ohm row. The picture is `doc/array_layout.png`.
+Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-23 at commit 6263deb (`make signoff`), on 8 cores with nothing else running. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every transistor-level bench simulates it from that extraction with bench links. The other blocks are schematics with junction areas. The drawn array, with its dummy ring, spines and tap ring, is 168.6 by 81.0 um (13,653 um2 in sign-off's figure). Its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads between 120 and 200 ohm at every corner. The picture is `doc/array_layout.png`.
 
-The macro's run ended `SIGNOFF OPEN`: every row that has a bench was met at every corner and mismatch sample, and what failed is the model and sequencer rows that have no bench yet, all in `signoff/pending`. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`).
+The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row was met at every corner and mismatch sample, and the three planted faults were caught. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the curves, the production trim procedure and the predicted yield.
 
 | Row | Limit | tt | ss | ff | slown_cold | slowp_cold |
 |---|---|---|---|---|---|---|
@@ -41,10 +43,15 @@ The macro's run ended `SIGNOFF OPEN`: every row that has a bench was met at ever
 | Program current into 200 ohm at 4.75 V | at least 10 mA | | 11.98 mA | | | |
 | Program current into 120 ohm at 5.25 V | at most 25 mA | | | 21.35 mA | | |
 | Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.19 mA | | | | |
+| Model against the transistors, verify threshold (model / transistors, kohm) | at most 15 % | 0.70 % (8.26 / 8.31) | 1.51 % (9.95 / 9.80) | 0.17 % (6.87 / 6.86) | 0.31 % (8.04 / 8.02) | 1.23 % (8.02 / 7.92) |
 | Peak link current, every supply order rising and falling (project row) | at most 250 uA | 43.7 uA | 20.8 uA | 112.6 uA | 106.0 uA | 37.8 uA |
 | Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 89 uA | 60 uA | 138 uA | 74 uA | 47 uA |
 
-A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.4 % (ss). The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current`, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners (ss at -40 C, ff at 125 C and 2.7 V, sf and fs at 125 C, and the resistors against the transistors) are recorded in `doc/crossings.rst`: 100 figures of the blocks' shortest benches, all met, from `make crossings` at commit 207d2c7. The model, the sequencer's benches and the datasheet are not built yet and stand in `signoff/pending`.
+A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.4 % (ss). The model row compares `tolfuse/model.py`, fed by block simulations at the same corner with the bitline capacitance taken from the extracted array (236 to 294 fF with the hold capacitor), with the macro's own verify search.
+
+The sequencer's rows, which run once: `seq_bench` 0 failures, `seq_reset` 0 unknown outputs on the RTL and on its Yosys netlist, and after the stock OpenROAD flow (362 cells, 42 flip-flops, core 5205 um2) 0 route violations, setup slack 66.2 ns and hold slack 0.43 ns at the slow Liberty corner, and 68.8 ns and 0.17 ns at the fast one, with a 5 % derate.
+
+The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current`, `tests/faults/ref_load_on_strong_enable.patch` (the reference loads' gate tied to the strong-load enable in the top level) fails `model_agreement` at all five corners (172 to 294 %), `tests/faults/seq_din_with_strobe.patch` (DIN flipped on the clock edge that raises RD) fails `sequencer_bench` with 43 failures, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners (ss at -40 C, ff at 125 C and 2.7 V, sf and fs at 125 C, and the resistors against the transistors) are recorded in `doc/crossings.rst`: 100 figures of the blocks' shortest benches, all met, from `make crossings` at commit 207d2c7.
 
 ## Use
 
@@ -115,20 +122,23 @@ In simulation every link of the array is the bench model in `benches/models/link
 
 ### Run time
 
-The table gives the run time of each bench in the clean-clone run above, summed by `python3 -m tolfuse.bench_times build/signoff/tolfuse` from the file times of each ngspice run (ngspice prints no elapsed time for a deck with a control section). Every run is one thread. Sign-off kept all 8 cores busy for most of the run, and under that load each run took about 1.5 to 1.8 times as long as alone: `write_read` took 12.4 to 13.8 minutes a corner here against 7.5 minutes at tt with two other runs beside it, and `read` 2.8 to 3.2 minutes against 1.9 to 2.1. The sum, 152 minutes, matches the whole `.ci/run`'s user time (152 CPU-minutes, which also holds the tests and the array's sign-off). The whole `.ci/run` took 1237 s (20.6 minutes) of wall time.
+The tables give the run time of each bench, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section). Every ngspice run is one thread; `seq_flow` runs the OpenROAD flow on two. The first column is the clean-clone `.ci/run` of 6263deb above, on 8 cores all busy for most of the run (1802 s of wall time, 208 CPU-minutes of user time for the whole `.ci/run`). The second is a benchmark run of the macro's sign-off alone on the same clone, pinned to two cores with `taskset -c 6,7` and `-j 2`, the load of a 2-core machine: it ended `SIGNOFF PASS` after 77 minutes of wall time and 150 CPU-minutes of user time. Add about 3 minutes for the tests and the array's sign-off to have the whole CI on 2 cores (not run as such). The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` one).
 
-| Bench | Runs | Minutes in all | Longest run, minutes |
-|---|---|---|---|
-| `write_read` | 5 | 65.3 | 13.8 |
-| `verify_threshold` | 25 | 30.5 | 1.5 |
-| `normal_threshold` | 25 | 21.1 | 1.4 |
-| `power_up` | 5 | 14.9 | 3.2 |
-| `read` | 5 | 14.8 | 3.2 |
-| `program` | 12 | 4.7 | 0.4 |
-| `supply` | 1 | 0.7 | 0.7 |
-| all | 78 | 152.0 | |
+| Bench | Runs | Minutes, 8 cores busy | Minutes, 2 cores | Longest run on 2 cores |
+|---|---|---|---|---|
+| `write_read` | 5 | 83.9 | 67.6 | 15.1 |
+| `verify_threshold` | 25 | 37.7 | 24.8 | 1.3 |
+| `normal_threshold` | 25 | 25.1 | 17.4 | 1.3 |
+| `read` | 5 | 19.7 | 13.8 | 3.3 |
+| `power_up` | 5 | 22.4 | 12.9 | 2.8 |
+| `model` | 10 | 11.4 | 11.3 | 1.8 |
+| `program` | 12 | 6.0 | 4.8 | 0.6 |
+| `seq_flow` | 1 | 1.8 | 2.2 (wall, two threads) | 2.2 |
+| `supply` | 1 | 0.9 | 0.5 | 0.5 |
+| `seq_reset`, `seq_bench` | 3 | 0.0 | 0.0 | 0.0 |
+| all | 92 | 208.8 | 155.4 | |
 
-That is over the 100 CPU-minutes that the plan budgets for the models configuration, and `write_read` stays above its 6 minutes a corner: each of its 36 program-verify cycles costs about 11 s of simulation (design notes). Measured alone or two at a time, the same benches add up to about 105 minutes, the load a 2-core machine would put on them, so CI there would take about 55 minutes of bench time plus the tests and the array's sign-off, within CI's 120 (an estimate from scratch runs, not run on 2 cores). The budget stands open in `signoff/pending`. Every bench runs with ngspice's KLU solver at a pivot threshold of 0.1; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC.
+That is over the 100 CPU-minutes budgeted for the models configuration and the 110 for the whole CI, and `write_read` takes 11 to 15 minutes a corner against its 6. The same tt deck run alone on one core took 10.9 minutes, about 18 s for each of its 36 program-verify cycles, of which the two verify reads take most (design notes). The budget stands open in `signoff/pending`, with the attempts recorded in the design notes. CI on a 2-core machine comes to about 80 minutes, within its 120. Every bench runs with ngspice's KLU solver at a pivot threshold of 0.1; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC.
 
 ## Files
 
@@ -136,11 +146,11 @@ That is over the 100 CPU-minutes that the plan budgets for the models configurat
 |---|---|
 | `cells/` | One subcircuit a file: cell, array, row driver, PD driver, load, reference, sense amplifier, control, top level |
 | `layout/` | The array's drawing script on `klayout.db` and the script that draws `doc/array_layout.png` |
-| `benches/` | Plain ngspice benches, one per figure group, the bench link model, the write-read tester and block benches |
+| `benches/` | Plain ngspice benches, one per figure group, the bench link model, the write-read tester, the model's block decks (`benches/model/`), the sequencer's bench and reset test, and block benches |
 | `rtl/` | The program-verify sequencer in SystemVerilog |
 | `views/` | The macro's behavioural Verilog view, for simulation only |
 | `flow/` | The sequencer's configuration and constraints for the stock OpenROAD flow, and its timing script |
-| `tolfuse/` | The array netlist script, the bench measurements, the crossing runs and the bench time table |
+| `tolfuse/` | The array netlist script, the bench measurements, the read model and its characterisation with the parameter file it writes (`model_corners.json`), the trim-yield Monte Carlo, the sequencer's simulation and flow scripts, the datasheet generator, the crossing runs and the bench time table |
 | `signoff/` | The two sign-off configurations, their locked limits and the list of open items |
-| `doc/` | Design review, design notes, the crossing figures and the array picture |
+| `doc/` | Datasheet with its generated table, curves and trim yield, design review, design notes, the crossing figures and the array picture |
 | `tests/` | Tests of the scripts, their cases and the planted faults |
