@@ -262,8 +262,8 @@ macro, and its macro-side outputs drive the macro's inputs directly.
    pulses again, up to four pulses in all, and then raises ``flag``. Wait for
    ``done``, and record ``flag`` and ``pulses``.
 4. Reject the part if any bit ends flagged. A flagged bit has a link left between
-   the blow limit and the verify threshold, or one that did not blow at all in four
-   pulses, and another pulse will not move it.
+   the blow limit and the verify threshold, which another pulse will not move, a link
+   that did not blow in four pulses, or a partner that does not read intact.
 5. Set VDD to the read supply and read each row in normal mode (VFY low). The four
    rows must give the programmed word.
 
