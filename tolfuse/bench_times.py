@@ -11,6 +11,18 @@ class TimesError(Exception):
     pass
 
 
+def since(log, start, what):
+    """Seconds from the file start beside log being written to log's last line."""
+    log = Path(log)
+    begun = log.with_name(start)
+    if not begun.is_file():
+        raise TimesError(f"{log}: no {start} beside it")
+    elapsed = log.stat().st_mtime - begun.stat().st_mtime
+    if elapsed < 0:
+        raise TimesError(f"{log}: older than its {what}")
+    return elapsed
+
+
 def seconds(log):
     """Wall time of one ngspice run: from its deck being written to the last line of its log.
 
@@ -18,26 +30,12 @@ def seconds(log):
     the file times are used for every run alike. A run is one thread, so on a machine
     with no more runs than cores this is its CPU time.
     """
-    log = Path(log)
-    deck = log.with_name("run.sp")
-    if not deck.is_file():
-        raise TimesError(f"{log}: no run.sp beside it")
-    elapsed = log.stat().st_mtime - deck.stat().st_mtime
-    if elapsed < 0:
-        raise TimesError(f"{log}: older than its deck")
-    return elapsed
+    return since(log, "run.sp", "deck")
 
 
 def command_seconds(log):
     """Wall time of one command bench run: from its command line being written to the last line of its output."""
-    log = Path(log)
-    command = log.with_name("command.log.cmd")
-    if not command.is_file():
-        raise TimesError(f"{log}: no command.log.cmd beside it")
-    elapsed = log.stat().st_mtime - command.stat().st_mtime
-    if elapsed < 0:
-        raise TimesError(f"{log}: older than its command")
-    return elapsed
+    return since(log, "command.log.cmd", "command")
 
 
 def collect(folder):

@@ -199,6 +199,12 @@ def plots(values, temperature, supply, folder):
 
     written = []
 
+    def save(figure, name):
+        figure.tight_layout()
+        written.append(folder / name)
+        figure.savefig(written[-1], dpi=90)
+        plt.close(figure)
+
     # verify threshold over the corners and over temperature
     figure, (left, right) = plt.subplots(1, 2, figsize=size, gridspec_kw={"width_ratios": [3, 2]})
     bars(left, need(values, "threshold_verify"), -0.12, "four cases", "C0")
@@ -215,10 +221,7 @@ def plots(values, temperature, supply, folder):
         axis.axhline(15, color="k", linestyle="--", linewidth=0.8)
         axis.set_ylim(0, 16)
     left.legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    written.append(folder / "plot_verify_threshold.png")
-    figure.savefig(written[-1], dpi=90)
-    plt.close(figure)
+    save(figure, "plot_verify_threshold.png")
 
     # normal threshold
     figure, axis = plt.subplots(figsize=size)
@@ -229,10 +232,7 @@ def plots(values, temperature, supply, folder):
     axis.set_ylim(0, 2.2)
     axis.set_ylabel("normal-read threshold (kohm)")
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    written.append(folder / "plot_normal_threshold.png")
-    figure.savefig(written[-1], dpi=90)
-    plt.close(figure)
+    save(figure, "plot_normal_threshold.png")
 
     # link current
     figure, axis = plt.subplots(figsize=size)
@@ -244,10 +244,7 @@ def plots(values, temperature, supply, folder):
     axis.set_ylim(0, 275)
     axis.set_ylabel("peak intact-link current (uA)")
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    written.append(folder / "plot_link_current.png")
-    figure.savefig(written[-1], dpi=90)
-    plt.close(figure)
+    save(figure, "plot_link_current.png")
 
     # program current against the program supply
     figure, axis = plt.subplots(figsize=size)
@@ -263,10 +260,7 @@ def plots(values, temperature, supply, folder):
     axis.set_ylabel("program current (mA)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    written.append(folder / "plot_program_current.png")
-    figure.savefig(written[-1], dpi=90)
-    plt.close(figure)
+    save(figure, "plot_program_current.png")
     return written
 
 

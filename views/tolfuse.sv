@@ -123,6 +123,11 @@ module tolfuse #(
     last_strobe_pgm = (name == "PGM");
   endtask
 
+  task automatic ignore_strobe(input string why);
+    ignored = ignored + 1;
+    $display("tolfuse: %0.1f ns: %s and is ignored", $realtime, why);
+  endtask
+
   // Mark the captured value unknown when an input moves inside the hold window.
   always @(A or DIN or VFY) begin
     if ($realtime - last_strobe < HOLD_NS) begin
@@ -148,11 +153,9 @@ module tolfuse #(
     if (PGM === 1'b1) begin
       note_strobe("PGM");
       if (!armed) begin
-        ignored = ignored + 1;
-        $display("tolfuse: %0.1f ns: PGM rose before it was seen low and is ignored", $realtime);
+        ignore_strobe("PGM rose before it was seen low");
       end else if (reading) begin
-        ignored = ignored + 1;
-        $display("tolfuse: %0.1f ns: PGM rose during a read and is ignored", $realtime);
+        ignore_strobe("PGM rose during a read");
       end else begin
         pulse_on    = 1'b1;
         pulse_bit   = A;
@@ -179,11 +182,9 @@ module tolfuse #(
     if (RD === 1'b1) begin
       note_strobe("RD");
       if (PGM !== 1'b0) begin
-        ignored = ignored + 1;
-        $display("tolfuse: %0.1f ns: RD rose while PGM is not low and is ignored", $realtime);
+        ignore_strobe("RD rose while PGM is not low");
       end else if (reading) begin
-        ignored = ignored + 1;
-        $display("tolfuse: %0.1f ns: RD rose during a read and is ignored", $realtime);
+        ignore_strobe("RD rose during a read");
       end else begin
         reading    = 1'b1;
         reads      = reads + 1;
