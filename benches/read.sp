@@ -40,7 +40,9 @@ Vpgm pgm_source 0 0
 Rpgm pgm_source pgm 200
 
 * macro, DOUT into 20 fF
-Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy msel0 msel1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready vdd v2v vccd 0 tolfuse
+Vmsel0 msel0 0 0
+Vmsel1 msel1 0 0
 Cdout0 dout0 0 20f
 Cdout1 dout1 0 20f
 Cdout2 dout2 0 20f
@@ -49,6 +51,7 @@ Cdout4 dout4 0 20f
 Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
+Cready ready 0 20f
 
 * Checkerboard: bit (r, c) is 1 where r + c is odd, so its BL-side link (a) is
 * blown. Intact links are 120 ohm on the BL side and 200 ohm on the BLB side.

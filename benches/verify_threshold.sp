@@ -35,7 +35,9 @@ Vpgm pgm_source 0 0
 Rpgm pgm_source pgm 200
 
 * macro, DOUT into 20 fF
-Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy msel0 msel1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready vdd v2v vccd 0 tolfuse
+Vmsel0 msel0 0 0
+Vmsel1 msel1 0 0
 Cdout0 dout0 0 20f
 Cdout1 dout1 0 20f
 Cdout2 dout2 0 20f
@@ -44,6 +46,7 @@ Cdout4 dout4 0 20f
 Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
+Cready ready 0 20f
 
 .param ri_r2c4a=8.7k ri_r2c4b=200
 .param ri_r2c0a=150 ri_r2c0b=150

@@ -1,8 +1,8 @@
 * tolfuse macro
-.subckt tolfuse A0 A1 A2 A3 A4 DIN PGM RD VFY DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD V2V VCCD VSS
+.subckt tolfuse A0 A1 A2 A3 A4 DIN PGM RD VFY MSEL0 MSEL1 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 READY VDD V2V VCCD VSS
 
 * control
-Xctrl A0 A1 A2 A3 A4 DIN PGM RD VFY PGMROW0 PGMROW1 PGMROW2 PGMROW3 RDROW0 RDROW1 RDROW2 RDROW3 PDIN0 PDIN1 PDIN2 PDIN3 PDIN4 PDIN5 PDIN6 PDIN7 PDBIN0 PDBIN1 PDBIN2 PDBIN3 PDBIN4 PDBIN5 PDBIN6 PDBIN7 LOADS_B LW1_B LW0_B LOADREF_B DIS SWN SW1 SW0 SAE DLAT V2V VCCD VSS tolfuse_ctrl
+Xctrl A0 A1 A2 A3 A4 DIN PGM RD VFY MSEL0 MSEL1 PGMROW0 PGMROW1 PGMROW2 PGMROW3 RDROW0 RDROW1 RDROW2 RDROW3 PDIN0 PDIN1 PDIN2 PDIN3 PDIN4 PDIN5 PDIN6 PDIN7 PDBIN0 PDBIN1 PDBIN2 PDBIN3 PDBIN4 PDBIN5 PDBIN6 PDBIN7 LOADS_B LW1_B LW0_B LOADREF_B LOADMARGIN_B LEG5 LEG67 DIS SWN SW1 SW0 SAE DLAT READY V2V VCCD VSS tolfuse_ctrl
 
 * row drivers
 Xrowdrv0 PGMROW0 RDROW0 SLD0 RWL0 REFRET VDD V2V VSS tolfuse_rowdrv
@@ -40,7 +40,7 @@ Xsa4 BLS4 BLBS4 REF SWN SW1 SW0 SAE DIS DLAT DOUT4 V2V VCCD VSS tolfuse_sa
 Xsa5 BLS5 BLBS5 REF SWN SW1 SW0 SAE DIS DLAT DOUT5 V2V VCCD VSS tolfuse_sa
 Xsa6 BLS6 BLBS6 REF SWN SW1 SW0 SAE DIS DLAT DOUT6 V2V VCCD VSS tolfuse_sa
 Xsa7 BLS7 BLBS7 REF SWN SW1 SW0 SAE DIS DLAT DOUT7 V2V VCCD VSS tolfuse_sa
-Xref REF REFRET LOADREF_B V2V VSS tolfuse_ref
+Xref REF REFRET LOADREF_B LOADMARGIN_B LEG5 LEG67 V2V VSS tolfuse_ref
 
 * array wire resistance
 * The array is simulated from its extraction, which holds capacitance only, so the

@@ -1,9 +1,10 @@
 * tolfuse control logic
-.subckt tolfuse_ctrl A0 A1 A2 A3 A4 DIN PGM RD VFY
+.subckt tolfuse_ctrl A0 A1 A2 A3 A4 DIN PGM RD VFY MSEL0 MSEL1
 + PGMROW0 PGMROW1 PGMROW2 PGMROW3 RDROW0 RDROW1 RDROW2 RDROW3
 + PDIN0 PDIN1 PDIN2 PDIN3 PDIN4 PDIN5 PDIN6 PDIN7
 + PDBIN0 PDBIN1 PDBIN2 PDBIN3 PDBIN4 PDBIN5 PDBIN6 PDBIN7
-+ LOADS_B LW1_B LW0_B LOADREF_B DIS SWN SW1 SW0 SAE DLAT V2V VCCD VSS
++ LOADS_B LW1_B LW0_B LOADREF_B LOADMARGIN_B LEG5 LEG67
++ DIS SWN SW1 SW0 SAE DLAT READY V2V VCCD VSS
 
 * input receivers
 * A 1.6 V high still leaves the PMOS 0.6 V of gate drive at V2V 2.2 V, so
@@ -15,6 +16,8 @@ XRA3 A3 addr3_in V2V VSS tolfuse_ctrl_inv wn=2 wp=1
 XRA4 A4 addr4_in V2V VSS tolfuse_ctrl_inv wn=2 wp=1
 XRDIN DIN data_in V2V VSS tolfuse_ctrl_inv wn=2 wp=1
 XRVFY VFY verify_in V2V VSS tolfuse_ctrl_inv wn=2 wp=1
+XRMS0 MSEL0 margin0_in V2V VSS tolfuse_ctrl_inv wn=2 wp=1
+XRMS1 MSEL1 margin1_in V2V VSS tolfuse_ctrl_inv wn=2 wp=1
 XRPGM PGM pgm_b V2V VSS tolfuse_ctrl_inv wn=3 wp=1.5 $ fans out to five gates
 XRRD RD rd_b V2V VSS tolfuse_ctrl_inv wn=3 wp=1.5 $ first gate of the access path
 
@@ -26,10 +29,29 @@ XLA3 addr3_in hold hold_b addr3 addr3_b V2V VSS tolfuse_ctrl_latch
 XLA4 addr4_in hold hold_b addr4 addr4_b V2V VSS tolfuse_ctrl_latch
 XLDIN data_in hold hold_b data data_b V2V VSS tolfuse_ctrl_latch
 XLVFY verify_in hold hold_b verify verify_b V2V VSS tolfuse_ctrl_latch
+XLMS0 margin0_in hold hold_b margin0 margin0_b V2V VSS tolfuse_ctrl_latch
+XLMS1 margin1_in hold hold_b margin1 margin1_b V2V VSS tolfuse_ctrl_latch
+
+* V2V brown-out detector
+* The NMOS gate takes a fixed fraction of V2V from a poly divider and its load runs
+* from VCCD, so V2V_LOW is a VCCD level whatever V2V does, and a fast V2V fall
+* neither weakens the load nor couples into the output. It trips at 1.1 to 1.5 V
+* of V2V. Without VCCD the detector is idle, READY is 0 V anyway, and the native
+* diode on the reset capacitor keeps the reset from starting high.
+XRBOT V2V bo_tap VSS sky130_fd_pr__res_high_po_0p35 l=320 $ tap at 0.68 of V2V, 1 Mohm with XRBOB
+XRBOB bo_tap VSS VSS sky130_fd_pr__res_high_po_0p35 l=680
+XCBOT V2V bo_tap sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ with the poly and the gate below, the same 0.68 on fast edges
+XMBO v2v_low bo_tap VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ sets the trip near its threshold over 0.68
+XPBOL v2v_low VSS VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 0.5 to 2.2 uA from VCCD, small gate so V2V_LOW rises fast
 
 * power-on reset
+* The reset capacitor is cleared while V2V is below the brown-out trip, so every
+* dip below it, and every ramp from a supply left with charge on the capacitor,
+* gives a full reset.
 XMPOR por_node VSS V2V V2V sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ about 1 uA, 0.3 us hold
 XCPOR por_node VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+XMPORC por_node v2v_low VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ clears 0.3 pF in a few ns with VCCD on its gate
+XMPORD por_node por_node V2V VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.5 as=0.5 pd=3 ps=3 $ native diode, lets the node follow V2V down to about 0.2 V
 XIPOR por_node por V2V VSS tolfuse_ctrl_inv wn=1 wp=1
 XIPORB por por_b V2V VSS tolfuse_ctrl_inv
 
@@ -64,8 +86,8 @@ XMBP4 arm_b por_b arm_q V2V sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5
 * busy and latch hold
 XBUSY req_b rowen_b busy V2V VSS tolfuse_ctrl_nand2
 XBUSYB busy busy_b V2V VSS tolfuse_ctrl_inv
-XHOLDB pgm_on read_hold hold_b V2V VSS tolfuse_ctrl_nor2 wn=2 wp=4 $ seven pass gates
-XHOLD hold_b hold V2V VSS tolfuse_ctrl_inv wn=2 wp=4 $ seven pass gates
+XHOLDB pgm_on read_hold hold_b V2V VSS tolfuse_ctrl_nor2 wn=2.5 wp=5 $ nine pass gates
+XHOLD hold_b hold V2V VSS tolfuse_ctrl_inv wn=2.5 wp=5 $ nine pass gates
 
 * late close for reads
 * A read closes the latches a few ns after RD, well inside the 20 ns hold,
@@ -110,10 +132,19 @@ XLW window_b window V2V VSS tolfuse_ctrl_inv
 XDIS window DIS V2V VSS tolfuse_ctrl_inv wn=5 wp=14 $ 250 fF, 2 ns edges at ss
 XLSN window_b verify loads_on V2V VSS tolfuse_ctrl_nor2
 XLS loads_on LOADS_B V2V VSS tolfuse_ctrl_inv wn=5 wp=14 $ 250 fF, 2 ns edges at ss
-XLRN window_b verify_b loadref_on V2V VSS tolfuse_ctrl_nor2 wn=2 wp=8 $ drives three output stages
-XLR loadref_on LOADREF_B V2V VSS tolfuse_ctrl_inv wn=3 wp=7 $ 100 fF
+XLRN window_b verify_b loadref_on V2V VSS tolfuse_ctrl_nor2 wn=2 wp=8 $ drives four output stages
+XLR loadref_on LOADREF_B V2V VSS tolfuse_ctrl_inv wn=2.25 wp=5.25 $ six of the eight reference loads, 3/4 of the old stage
+XLM loadref_on margin_loads LOADMARGIN_B V2V VSS tolfuse_ctrl_nand2 wn=1.5 wp=1.75 $ two loads, same edge as LOADREF_B
 XL1 loadref_on data LW1_B V2V VSS tolfuse_ctrl_nand2 wn=10 wp=14 $ 250 fF, 2 ns edges at ss
 XL0 loadref_on data_b LW0_B V2V VSS tolfuse_ctrl_nand2 wn=10 wp=14 $ 250 fF, 2 ns edges at ss
+
+* verify margin select
+* The legs' gates and the margin loads' enable are decoded from the latched
+* MSEL, so they change only between reads. MSEL 00 keeps all eight loads and
+* legs, 01 drops loads 6 and 7, 10 drops legs 6 and 7, 11 drops legs 5 to 7.
+XMLD margin0 margin1_b margin_loads V2V VSS tolfuse_ctrl_nand2 $ low only in 01
+XMLG5 margin0 margin1 LEG5 V2V VSS tolfuse_ctrl_nand2 $ one replica gate and wire
+XMLG67 margin1 LEG67 V2V VSS tolfuse_ctrl_inv $ two replica gates and wire
 
 * sense input switches
 XSWW window_b develop_end switch_on V2V VSS tolfuse_ctrl_nor2
@@ -174,4 +205,22 @@ XPB4 col2_b pd0_even_b PDBIN4 V2V VSS tolfuse_ctrl_nor2
 XPB5 col2_b pd0_odd_b PDBIN5 V2V VSS tolfuse_ctrl_nor2
 XPB6 col3_b pd0_even_b PDBIN6 V2V VSS tolfuse_ctrl_nor2
 XPB7 col3_b pd0_odd_b PDBIN7 V2V VSS tolfuse_ctrl_nor2
+
+* ready output
+* READY is high once the power-on reset is over and V2V is above the brown-out
+* trip. The reset leaves V2V through a thick-oxide stage on VCCD, as DOUT does, and
+* meets V2V_LOW in a thin NOR on VCCD, so no thin gate sees more than VCCD.
+XRDY por ready_v2v V2V VSS tolfuse_ctrl_inv
+XPRDYL ready_vccd_b ready_v2v VCCD VCCD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
+XNRDYL ready_vccd_b ready_v2v VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* The thin NOR works from about 0.5 V of VCCD, the thick PMOS only from its
+* threshold, 1.2 V at slowp_cold. The capacitor lifts READY_VCCD_B with a VCCD
+* ramp, so READY stays low during a reset until the PMOS holds it.
+XCRDY VCCD ready_vccd_b sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about four times the node
+
+XPRDYO1 ready_mid v2v_low VCCD VCCD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 fF in about 1 ns through the pair
+XPRDYO2 READY ready_vccd_b ready_mid VCCD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRDYO1 READY ready_vccd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRDYO2 READY v2v_low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tolfuse_ctrl

@@ -36,12 +36,14 @@ VRD rd_drive 0 pwl(0 0 1050n 0 1051n {vccd} 1080n {vccd} 1081n 0 1300n 0 1301n {
 RRD rd_drive RD 200
 VVFY vfy_drive 0 pwl(0 0 1250n 0 1251n {vccd} 2250n {vccd} 2251n 0)
 RVFY vfy_drive VFY 200
+RMSEL0 MSEL0 0 200
+RMSEL1 MSEL1 0 200
 
-XCTRL A0 A1 A2 A3 A4 DIN PGM RD VFY
+XCTRL A0 A1 A2 A3 A4 DIN PGM RD VFY MSEL0 MSEL1
 + PGMROW0 PGMROW1 PGMROW2 PGMROW3 RDROW0 RDROW1 RDROW2 RDROW3 PDIN0
 + PDIN1 PDIN2 PDIN3 PDIN4 PDIN5 PDIN6 PDIN7 PDBIN0 PDBIN1
 + PDBIN2 PDBIN3 PDBIN4 PDBIN5 PDBIN6 PDBIN7 LOADS_B LW1_B LW0_B
-+ LOADREF_B DIS SWN SW1 SW0 SAE DLAT V2V VCCD
++ LOADREF_B LOADMARGIN_B LEG5 LEG67 DIS SWN SW1 SW0 SAE DLAT READY V2V VCCD
 + 0 tolfuse_ctrl
 
 * loads
@@ -54,7 +56,11 @@ CSW1 SW1 0 250f
 CSW0 SW0 0 250f
 CSAE SAE 0 250f
 CDLAT DLAT 0 250f
-CLOADREF_B LOADREF_B 0 100f
+CLOADREF_B LOADREF_B 0 75f
+CLOADMARGIN_B LOADMARGIN_B 0 25f
+CLEG5 LEG5 0 10f
+CLEG67 LEG67 0 15f
+CREADY READY 0 20f
 CPGMROW0 PGMROW0 0 40f
 CPGMROW1 PGMROW1 0 40f
 CPGMROW2 PGMROW2 0 40f

@@ -56,7 +56,7 @@ rrefret refret sl 75
 
 * column 0 under test
 xload bl blb loads_b lw1_b lw0_b dis v2v 0 tolfuse_load
-xref ref refret loadref_b v2v 0 tolfuse_ref
+xref ref refret loadref_b loadref_b v2v v2v v2v 0 tolfuse_ref
 xsa bl blb ref swn sw1 sw0 sae dis dlat dout v2v vccd 0 tolfuse_sa
 cdout dout 0 20f
 

@@ -8,11 +8,11 @@
 
 * control logic and the drivers it feeds, as in the macro
 .subckt v2v_fall_block A0 A1 A2 A3 A4 DIN PGM RD VFY VDD V2V VCCD VSS
-XCTRL A0 A1 A2 A3 A4 DIN PGM RD VFY
+XCTRL A0 A1 A2 A3 A4 DIN PGM RD VFY MSEL0 MSEL1
 + PGMROW0 PGMROW1 PGMROW2 PGMROW3 RDROW0 RDROW1 RDROW2 RDROW3 PDIN0
 + PDIN1 PDIN2 PDIN3 PDIN4 PDIN5 PDIN6 PDIN7 PDBIN0 PDBIN1
 + PDBIN2 PDBIN3 PDBIN4 PDBIN5 PDBIN6 PDBIN7 LOADS_B LW1_B LW0_B
-+ LOADREF_B DIS SWN SW1 SW0 SAE DLAT V2V VCCD
++ LOADREF_B LOADMARGIN_B LEG5 LEG67 DIS SWN SW1 SW0 SAE DLAT READY V2V VCCD
 + VSS tolfuse_ctrl
 XROW0 PGMROW0 RDROW0 SL0 RWL0 REFRET VDD V2V VSS tolfuse_rowdrv
 XROW1 PGMROW1 RDROW1 SL1 RWL1 REFRET VDD V2V VSS tolfuse_rowdrv
@@ -37,7 +37,13 @@ CSW1 SW1 VSS 250f
 CSW0 SW0 VSS 250f
 CSAE SAE VSS 250f
 CDLAT DLAT VSS 250f
-CLOADREF_B LOADREF_B VSS 100f
+CLOADREF_B LOADREF_B VSS 75f
+CLOADMARGIN_B LOADMARGIN_B VSS 25f
+CLEG5 LEG5 VSS 10f
+CLEG67 LEG67 VSS 15f
+CREADY READY VSS 20f
+RMSEL0 MSEL0 VSS 200
+RMSEL1 MSEL1 VSS 200
 RREFRET REFRET VSS 1meg
 
 * array lines

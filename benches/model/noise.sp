@@ -36,7 +36,7 @@ xsa bl4 blb4 ref swn sw1 0 0 0 0 dout v2v vccd 0 tolfuse_sa
 
 * reference and the other amplifiers on REF
 vloadref_b loadref_b 0 {on_verify}
-xref ref refret loadref_b v2v 0 tolfuse_ref
+xref ref refret loadref_b loadref_b v2v v2v v2v 0 tolfuse_ref
 vbitline bitline 0 dc 0.25 ac 1
 xsa0 bitline bitline ref swn sw1 0 0 0 0 dout0 v2v vccd 0 tolfuse_sa
 xsa1 bitline bitline ref swn sw1 0 0 0 0 dout1 v2v vccd 0 tolfuse_sa

@@ -15,7 +15,7 @@ vref_drive ref 0 0
 vloadref_b loadref_b 0 {v2v}
 vrdrow rdrow 0 {v2v}
 vsl sl 0 0
-xref ref refret loadref_b v2v 0 tolfuse_ref
+xref ref refret loadref_b loadref_b v2v v2v v2v 0 tolfuse_ref
 xrow 0 rdrow sl rwl refret vdd v2v 0 tolfuse_rowdrv
 
 * sense amplifiers, bitlines held at 0.25 V

@@ -23,10 +23,10 @@ rvfy vfy_source vfy 200
 vlow low_source 0 0
 rlow low_source low 200
 
-xctrl low low low low a4 din low rd vfy
+xctrl low low low low a4 din low rd vfy low low
 + pgmrow0 pgmrow1 pgmrow2 pgmrow3 rdrow0 rdrow1 rdrow2 rdrow3
 + pdin0 pdin1 pdin2 pdin3 pdin4 pdin5 pdin6 pdin7 pdbin0 pdbin1 pdbin2 pdbin3 pdbin4 pdbin5 pdbin6 pdbin7
-+ loads_b lw1_b lw0_b loadref_b dis swn sw1 sw0 sae dlat v2v vccd 0 tolfuse_ctrl
++ loads_b lw1_b lw0_b loadref_b loadmargin_b leg5 leg67 dis swn sw1 sw0 sae dlat ready v2v vccd 0 tolfuse_ctrl
 
 * row and column driver inputs, estimated
 cpgmrow0 pgmrow0 0 40f
@@ -81,7 +81,7 @@ cdout5 dout5 0 20f
 cdout6 dout6 0 20f
 cdout7 dout7 0 20f
 vref ref 0 0.1
-xref ref 0 loadref_b v2v 0 tolfuse_ref
+xref ref 0 loadref_b loadmargin_b leg5 leg67 v2v 0 tolfuse_ref
 
 .control
 save lw1_b loads_b sw1 swn sae
