@@ -32,6 +32,7 @@ module seq_bench;
   wire  [4:0]  a;
   wire         din, pgm, rd, vfy, busy, done, flag;
   wire  [2:0]  pulses;
+  wire         ready;
 
   integer checks_made = 0;
   integer failed = 0;
@@ -46,7 +47,7 @@ module seq_bench;
       .pulse_cycles(pulse_cycles), .dout(dout), .a(a), .din(din), .pgm(pgm), .rd(rd),
       .vfy(vfy), .busy(busy), .done(done), .flag(flag), .pulses(pulses));
 
-  tolfuse macro (.A(a), .DIN(din), .PGM(pgm), .RD(rd), .VFY(vfy), .DOUT(dout));
+  tolfuse macro (.A(a), .DIN(din), .PGM(pgm), .RD(rd), .VFY(vfy), .MSEL(2'b00), .DOUT(dout), .READY(ready));
 
   initial begin
     #(TIME_LIMIT_NS);

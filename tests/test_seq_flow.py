@@ -129,3 +129,69 @@ def test_missing_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(seq_flow, "need_tool", lambda name: name)
     assert seq_flow.main(["--work", str(tmp_path / "work")]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+# power-up reader
+
+def test_reader_timing_known_answer():
+    slacks = seq_flow.parse_timing(case("boot_sta_met.rpt"))
+    assert slacks == {"setup": pytest.approx(64.9845), "hold": pytest.approx(0.6888)}
+
+
+def test_reader_timing_worst_in_either_order():
+    text = case("boot_sta_met.rpt")
+    flipped = reverse_paths(text)
+    assert flipped != text
+    assert seq_flow.parse_timing(flipped) == seq_flow.parse_timing(text)
+
+
+def test_unescape():
+    assert seq_flow.unescape(r"ready_sync\[0\]$_DFF_PN0__6/LO") == "ready_sync[0]$_DFF_PN0__6/LO"
+    assert seq_flow.unescape("_460_/SUM") == "_460_/SUM"
+
+
+@pytest.mark.parametrize("old, new", [
+    (" ready_sync[0]$_DFF_PN0__6/LO\n", ""),
+    (r" ready_sync\[0\]$_DFF_PN0__6/LO", r" ready_sync\[1\]$_DFF_PN0__6/LO"),
+    ("64.9845   slack (MET)", "64.9845   slack"),
+])
+def test_reader_timing_garbled_report_fails(old, new):
+    text = case("boot_sta_met.rpt")
+    assert old in text
+    with pytest.raises(FlowError):
+        seq_flow.parse_timing(text.replace(old, new, 1))
+
+
+def test_designs_name_their_own_files():
+    for design, (top, config, sdc, folder) in seq_flow.DESIGNS.items():
+        text = config.read_text()
+        assert re.search(rf"^export DESIGN_NAME = {top}$", text, flags=re.M), design
+        assert re.search(rf"^export SDC_FILE = \$\(FLOW_DIR\)/{sdc.name}$", text, flags=re.M), design
+        assert f"rtl/{top}.sv" in text
+        assert sdc.is_file()
+    assert [value[0] for value in seq_flow.DESIGNS.values()] == ["tolfuse_seq", "tolfuse_boot"]
+
+
+@pytest.mark.parametrize("arguments, design, folder", [
+    ([], "seq", "seq_flow"),
+    (["--design", "boot"], "boot", "boot_flow"),
+])
+def test_main_picks_the_design_and_its_folder(monkeypatch, capsys, arguments, design, folder):
+    called = []
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(seq_flow, "run", lambda work, chosen: called.append((work, chosen)) or {"route_violations": 0})
+    assert seq_flow.main(arguments) == 0
+    assert called == [(str(seq_flow.ROOT / "build" / folder), design)]
+    assert capsys.readouterr().out == "route_violations = 0\n"
+
+
+def test_main_refuses_an_unknown_design():
+    with pytest.raises(SystemExit):
+        seq_flow.main(["--design", "nokit"])
+
+
+def test_missing_flow_prints_no_reader_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    monkeypatch.setattr(seq_flow, "need_tool", lambda name: name)
+    assert seq_flow.main(["--design", "boot", "--work", str(tmp_path / "work")]) == 1
+    assert " = " not in capsys.readouterr().out

@@ -1,4 +1,4 @@
-"""Sequencer stock flow"""
+"""Sequencer and power-up reader stock flow"""
 
 import argparse
 import json
@@ -11,11 +11,13 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FLOW_CONFIG = ROOT / "flow" / "config.mk"
-SDC = ROOT / "flow" / "constraint.sdc"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
 
-DESIGN = "tolfuse_seq"
+# each design's top module, flow configuration, constraints and default work folder
+DESIGNS = {
+    "seq": ("tolfuse_seq", ROOT / "flow" / "config.mk", ROOT / "flow" / "constraint.sdc", "seq_flow"),
+    "boot": ("tolfuse_boot", ROOT / "flow" / "boot_config.mk", ROOT / "flow" / "boot_constraint.sdc", "boot_flow"),
+}
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 CORES = 2
@@ -79,6 +81,10 @@ def worst_slack(lines, name, check):
     return min(slacks)
 
 
+def unescape(name):
+    return re.sub(r"\\(.)", r"\1", name)
+
+
 def check_annotation(annotation, unloaded, name):
     """Every driver without parasitics must be one that drives no load."""
     text = [line.strip() for line in annotation if line.strip()]
@@ -92,8 +98,9 @@ def check_annotation(annotation, unloaded, name):
         raise FlowError(f"{name}: {expected} unannotated drivers reported, {len(listed)} listed")
     if int(next(partial.group(1) for partial in partials if partial)) != 0:
         raise FlowError(f"{name}: some drivers are partly without parasitics")
-    free = {line.strip() for line in unloaded if line.strip()}
-    loaded = [pin for pin in listed if pin not in free]
+    # The annotation report escapes brackets in instance names and the pin list does not.
+    free = {unescape(line.strip()) for line in unloaded if line.strip()}
+    loaded = [pin for pin in listed if unescape(pin) not in free]
     if loaded:
         raise FlowError(f"{name}: no parasitics on loaded drivers {', '.join(loaded)}")
 
@@ -176,11 +183,11 @@ def need_tool(name):
     return found
 
 
-def flow_make(work, *targets, log=None):
+def flow_make(work, config, *targets, log=None):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name OpenROAD-flow-scripts' flow folder")
-    command = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={FLOW_CONFIG}",
+    command = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={need_file(config)}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}", *targets]
     if log is None:
         result = subprocess.run(command, cwd=work, capture_output=True, text=True)
@@ -195,13 +202,13 @@ def flow_make(work, *targets, log=None):
     return None
 
 
-def time_corner(work, results, corner, libraries):
+def time_corner(work, results, corner, libraries, sdc):
     # Load one corner at a time, because two corners in one session can mix their clock latencies.
     if len(libraries) != 1:
         raise FlowError(f"corner {corner}: expected one Liberty file, got {len(libraries)}")
     environment = dict(os.environ, SEQ_LIB=str(need_file(libraries[0])),
                        SEQ_ODB=str(need_file(results / "6_final.odb")),
-                       SEQ_SPEF=str(need_file(results / "6_final.spef")), SEQ_SDC=str(need_file(SDC)))
+                       SEQ_SPEF=str(need_file(results / "6_final.spef")), SEQ_SDC=str(need_file(sdc)))
     command = [need_tool("openroad"), "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)]
     result = subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True)
     report = work / f"sta_{corner}.rpt"
@@ -211,10 +218,11 @@ def time_corner(work, results, corner, libraries):
     return parse_timing(report.read_text(), str(report))
 
 
-def run(work):
+def run(work, design="seq"):
+    top, config, sdc, _ = DESIGNS[design]
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    base = Path(PLATFORM, DESIGN, "base")
+    base = Path(PLATFORM, top, "base")
     results = work / "results" / base
     reports = work / "reports" / base
     logs = work / "logs" / base
@@ -227,8 +235,8 @@ def run(work):
 
     # run the flow from RTL to the routed design
     started = time.monotonic()
-    print(f"seq_flow: stock flow on {PLATFORM} in {work}", flush=True)
-    flow_make(work, "finish", log=work / "flow.log")
+    print(f"seq_flow: stock flow of {top} on {PLATFORM} in {work}", flush=True)
+    flow_make(work, config, "finish", log=work / "flow.log")
     print(f"seq_flow: flow done in {time.monotonic() - started:.0f} s", flush=True)
 
     # check synthesis and routing
@@ -249,14 +257,14 @@ def run(work):
     print(f"seq_flow: {cells} cells ({taps} of them taps), core area {area:.0f} um2", flush=True)
 
     # time the routed design at each Liberty corner
-    corners = parse_make_print(flow_make(work, "print-CORNERS"), "CORNERS")
+    corners = parse_make_print(flow_make(work, config, "print-CORNERS"), "CORNERS")
     if tuple(corners) != CORNERS:
         raise FlowError(f"the flow's corners are {corners}, not {' '.join(CORNERS)}")
     slacks = {}
     for corner in CORNERS:
         variable = f"{corner.upper()}_LIB_FILES"
-        libraries = parse_make_print(flow_make(work, f"print-{variable}"), variable)
-        slacks[corner] = time_corner(work, results, corner, libraries)
+        libraries = parse_make_print(flow_make(work, config, f"print-{variable}"), variable)
+        slacks[corner] = time_corner(work, results, corner, libraries, sdc)
         print(f"seq_flow: timed at {corner} ({Path(libraries[0]).name})", flush=True)
 
     figures = {"route_violations": drc + antennas}
@@ -268,11 +276,14 @@ def run(work):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "seq_flow")),
-                        help="folder for the flow's results (default $SIGNOFF_DIR)")
+    parser.add_argument("--design", choices=list(DESIGNS), default="seq",
+                        help="seq for the sequencer (default), boot for the power-up reader")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder for the flow's results (default $SIGNOFF_DIR, else build/seq_flow or build/boot_flow)")
     arguments = parser.parse_args(argv)
+    work = arguments.work or str(ROOT / "build" / DESIGNS[arguments.design][3])
     try:
-        figures = run(arguments.work)
+        figures = run(work, arguments.design)
     except FlowError as error:
         print(f"seq_flow: error: {error}", file=sys.stderr)
         return 1

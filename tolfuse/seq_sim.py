@@ -1,4 +1,4 @@
-"""Sequencer benches in Icarus"""
+"""Sequencer and power-up reader benches in Icarus"""
 
 import argparse
 import os
@@ -16,6 +16,10 @@ CELL_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
 BENCH_SOURCES = ("benches/seq_bench.sv", "views/tolfuse.sv", "rtl/tolfuse_seq.sv")
 RESET_BENCH = "benches/seq_reset.sv"
 SEQUENCER = "rtl/tolfuse_seq.sv"
+
+BOOT_BENCH_SOURCES = ("benches/boot_bench.sv", "views/tolfuse.sv", "rtl/tolfuse_boot.sv")
+BOOT_RESET_BENCH = "benches/boot_reset.sv"
+READER = "rtl/tolfuse_boot.sv"
 
 
 class SimError(Exception):
@@ -79,17 +83,17 @@ def cell_library():
     return library
 
 
-def synthesise(source, folder, library):
-    """Map the sequencer onto sky130_fd_sc_hd with Yosys and return the gate netlist."""
+def synthesise(source, folder, library, top="tolfuse_seq"):
+    """Map one module onto sky130_fd_sc_hd with Yosys and return the gate netlist."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = (folder / "tolfuse_seq_gates.v").resolve()
+    netlist = (folder / f"{top}_gates.v").resolve()
     liberty = library / LIBERTY
 
     # Keep the low-power isolation cells out, because their models need power pins.
     script = "; ".join([
         f"read_verilog -sv {Path(source).resolve()}",
-        "synth -top tolfuse_seq -flatten",
+        f"synth -top {top} -flatten",
         f"dfflibmap -liberty {liberty}",
         f"abc -liberty {liberty} -dont_use *lpflow*",
         "opt_clean -purge",
@@ -98,7 +102,7 @@ def synthesise(source, folder, library):
         f"write_verilog -noattr -noexpr {netlist}",
         f"stat -liberty {liberty}",
     ])
-    run_tool(["yosys", "-q", "-l", "yosys.log", "-p", script], folder, "yosys.out")
+    run_tool(["yosys", "-q", "-l", f"{top}_yosys.log", "-p", script], folder, f"{top}_yosys.out")
     text = netlist.read_text() if netlist.is_file() else ""
     cells = re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s", text, flags=re.MULTILINE)
     if not cells:
@@ -110,36 +114,54 @@ def synthesise(source, folder, library):
     return netlist
 
 
-def bench(folder):
-    print("seq_sim: sequencer bench on the RTL", file=sys.stderr)
-    failures = simulate([ROOT / source for source in BENCH_SOURCES], folder, "seq_bench", "failures", "seq_bench")
+def run_bench(folder, sources, name, what):
+    print(f"seq_sim: {what} bench on the RTL", file=sys.stderr)
+    failures = simulate([ROOT / source for source in sources], folder, name, "failures", name)
     print(f"failures = {failures}")
 
 
-def reset(folder):
-    print("seq_sim: reset test on the RTL", file=sys.stderr)
-    rtl = simulate([ROOT / RESET_BENCH, ROOT / SEQUENCER], folder, "seq_reset_rtl", "unknown_outputs", "seq_reset")
+def run_reset(folder, bench_source, design, top, name, what):
+    """Reset test on the RTL and on its gate netlist; prints the sum of their unknown outputs."""
+    print(f"seq_sim: {what} reset test on the RTL", file=sys.stderr)
+    rtl = simulate([ROOT / bench_source, ROOT / design], folder, f"{name}_rtl", "unknown_outputs", name)
     print(f"seq_sim: RTL: {rtl} unknown outputs", file=sys.stderr)
 
-    print("seq_sim: reset test on the gate netlist", file=sys.stderr)
+    print(f"seq_sim: {what} reset test on the gate netlist", file=sys.stderr)
     library = cell_library()
-    netlist = synthesise(ROOT / SEQUENCER, folder, library)
-    sources = [ROOT / RESET_BENCH, netlist] + [library / model for model in CELL_MODELS]
-    gates = simulate(sources, folder, "seq_reset_gates", "unknown_outputs", "seq_reset", CELL_DEFINES)
+    netlist = synthesise(ROOT / design, folder, library, top)
+    sources = [ROOT / bench_source, netlist] + [library / model for model in CELL_MODELS]
+    gates = simulate(sources, folder, f"{name}_gates", "unknown_outputs", name, CELL_DEFINES)
     print(f"seq_sim: gates: {gates} unknown outputs", file=sys.stderr)
     print(f"unknown_outputs = {rtl + gates}")
 
 
+def bench(folder):
+    run_bench(folder, BENCH_SOURCES, "seq_bench", "sequencer")
+
+
+def reset(folder):
+    run_reset(folder, RESET_BENCH, SEQUENCER, "tolfuse_seq", "seq_reset", "sequencer")
+
+
+def boot_bench(folder):
+    run_bench(folder, BOOT_BENCH_SOURCES, "boot_bench", "power-up reader")
+
+
+def boot_reset(folder):
+    run_reset(folder, BOOT_RESET_BENCH, READER, "tolfuse_boot", "boot_reset", "power-up reader")
+
+
+TESTS = {"bench": bench, "reset": reset, "boot-bench": boot_bench, "boot-reset": boot_reset}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the sequencer's Icarus benches and print their figures.")
-    parser.add_argument("test", choices=["bench", "reset"])
+    parser = argparse.ArgumentParser(
+        description="Run the sequencer's and the power-up reader's Icarus benches and print their figures.")
+    parser.add_argument("test", choices=list(TESTS))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/sim/seq"))
     args = parser.parse_args(argv)
     try:
-        if args.test == "bench":
-            bench(args.folder)
-        else:
-            reset(args.folder)
+        TESTS[args.test](args.folder)
     except SimError as error:
         print(f"seq_sim: error: {error}", file=sys.stderr)
         return 1

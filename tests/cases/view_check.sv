@@ -9,8 +9,14 @@ module view_check;
   wire  [7:0] dout, late_dout;
   integer     steps = 0;
 
-  tolfuse macro (.A(a), .DIN(din), .PGM(pgm), .RD(rd), .VFY(vfy), .DOUT(dout));
-  tolfuse late (.A(late_a), .DIN(late_din), .PGM(late_pgm), .RD(1'b0), .VFY(1'b0), .DOUT(late_dout));
+  wire        ready, late_ready;
+
+  // READY at time 0, so that the first read can come at 109 ns
+  tolfuse #(.POWER_ON_NS(0.0)) macro (
+      .A(a), .DIN(din), .PGM(pgm), .RD(rd), .VFY(vfy), .MSEL(2'b00), .DOUT(dout), .READY(ready));
+  tolfuse #(.POWER_ON_NS(0.0)) late (
+      .A(late_a), .DIN(late_din), .PGM(late_pgm), .RD(1'b0), .VFY(1'b0), .MSEL(2'b00), .DOUT(late_dout),
+      .READY(late_ready));
 
   task automatic report(input string key, input string value);
     $display("%s %s", key, value);
@@ -45,6 +51,7 @@ module view_check;
     macro.set_link(5, 0, 150.0, 50000.0, 12.0, 1000.0);
     macro.set_link(6, 0, 150.0, 50000.0, 13.0, 1000.0);
     late_pgm = 1'b1;
+    report("virgin_row0", $sformatf("%h", macro.latch_offset[7:0]));
 
     // setup of 19 ns, then 21 ns
     #90 a = 5'd3; din = 1'b1;
