@@ -87,3 +87,45 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.read_values(tmp_path / "values.csv")
+
+
+# margin settings
+
+def ideal_models():
+    from test_model import ideal
+    from tolfuse import model
+    return {corner: model.Corner(ideal(), corner) for corner in datasheet.CORNERS}
+
+
+def test_model_margins_of_every_setting_and_corner():
+    # (loads / legs) 8.7 kohm less the 500 ohm read NMOS of the ideal corner
+    thresholds = datasheet.model_margins(ideal_models())
+    for corner in datasheet.CORNERS:
+        assert thresholds["00"][corner] == pytest.approx(8.2, rel=1e-6)
+        assert thresholds["01"][corner] == pytest.approx(6.025, rel=1e-6)
+        assert thresholds["10"][corner] == pytest.approx(11.1, rel=1e-6)
+        assert thresholds["11"][corner] == pytest.approx(13.42, rel=1e-6)
+
+
+@pytest.mark.parametrize("din1, din0", [(11.2, 11.6), (11.6, 11.2)])
+def test_transistor_margins_span_both_sides_in_either_order(din1, din0):
+    values = datasheet.read_values(CASES / "values_small.csv")
+    figures = {f"r_{msel}_{side}_kohm": 1.0 for msel in ("01", "10", "11") for side in ("din1", "din0")}
+    figures.update({"r_10_din1_kohm": din1, "r_10_din0_kohm": din0})
+    spans = datasheet.transistor_margins(values, {"ff": dict(figures), "ss": dict(figures)})
+    assert spans["00"] == {"tt": (8.23, 8.31), "ss": (10.0, 10.0), "ff": (6.79, 6.79)}
+    assert spans["10"] == {"ss": (11.2, 11.6), "ff": (11.2, 11.6)}
+    assert list(spans["10"]) == ["ss", "ff"]
+    assert datasheet.transistor_margins(values)["11"] == {}
+
+
+def test_transistor_margins_need_the_verify_row():
+    with pytest.raises(DatasheetError, match="threshold_verify"):
+        datasheet.transistor_margins({"threshold_normal": {"tt": [0.2]}})
+
+
+def test_margin_plot_is_written(tmp_path):
+    values = datasheet.read_values(CASES / "values_small.csv")
+    path = datasheet.margin_plot(datasheet.model_margins(ideal_models()), datasheet.transistor_margins(values),
+                                 tmp_path / "plot_margin_threshold.png")
+    assert path.read_bytes().startswith(b"\x89PNG")

@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 from tolfuse import characterise, model
 from tolfuse.characterise import CharacteriseError
@@ -105,6 +106,95 @@ def test_offset_sign_moves_the_threshold_its_way():
     # a normal read with the BLB link blown drives INP - INN the other way
     assert model.Corner(ideal(offset=2e-3)).threshold("normal", side="blb") == pytest.approx(200 - 2e-3 / I_STRONG, rel=1e-6)
     assert model.Corner(ideal(offset=-2e-3)).threshold("normal", side="blb") == pytest.approx(200 + 2e-3 / I_STRONG, rel=1e-6)
+
+
+# verify margin settings
+
+def margin_closed_form(msel, r_on=R_ON):
+    loads, legs = model.MARGIN_SETTINGS[msel]
+    return loads / legs * R_REFERENCE - r_on
+
+
+def test_default_setting_is_the_plain_verify_prediction():
+    corner = model.Corner(ideal(offset=1e-3))
+    assert corner.threshold("verify", msel="00") == corner.threshold("verify")
+    assert corner.reference("00") == corner.reference()
+
+
+@pytest.mark.parametrize("msel, expected", [("01", 6025.0), ("10", 11100.0), ("11", 13420.0)])
+def test_settled_margin_thresholds_in_closed_form(msel, expected):
+    # (loads / legs) 8.7 kohm less the 500 ohm read NMOS
+    corner = model.Corner(ideal())
+    assert margin_closed_form(msel) == pytest.approx(expected)
+    assert corner.threshold("verify", msel=msel) == pytest.approx(expected, rel=1e-6)
+    assert corner.threshold("verify", side="blb", msel=msel) == pytest.approx(expected, rel=1e-6)
+
+
+def test_margin_setting_leaves_a_normal_read_alone():
+    corner = model.Corner(ideal(offset=2e-3))
+    assert corner.threshold("normal", msel="11") == corner.threshold("normal")
+
+
+def test_fewer_legs_keep_the_time_constants_equal():
+    # With every load on, a leg's share of REF and the bitline at threshold share one time constant.
+    corner = model.Corner(ideal(t_dev=2e-9))
+    for msel in ("10", "11"):
+        assert corner.threshold("verify", msel=msel) == pytest.approx(margin_closed_form(msel), rel=1e-5)
+
+
+def test_fewer_loads_in_a_short_development():
+    # six loads into eight legs: REF charges at 6 I_w through R_ref / 8 and 8 C_BL
+    t_dev, c_bitline = 2e-9, 240e-15
+    corner = model.Corner(ideal(t_dev=t_dev))
+    r_legs = R_REFERENCE / 8
+    v_ref = 6 * I_WEAK * r_legs * (1 - math.exp(-t_dev / (r_legs * 8 * c_bitline)))
+
+    def difference(r_link):
+        r_total = r_link + R_ON
+        return I_WEAK * r_total * (1 - math.exp(-t_dev / (r_total * c_bitline))) - v_ref
+
+    exact = optimize.brentq(difference, 1e3, 20e3, xtol=1e-6)
+    assert corner.threshold("verify", msel="01") == pytest.approx(exact, rel=1e-5)
+    assert abs(exact / margin_closed_form("01") - 1) > 0.01
+
+
+def test_read_resistance_and_formula_of_a_linear_read_nmos():
+    parameters = ideal()
+    table = np.asarray(parameters["read_nmos"]["bl"])
+    parameters["read_nmos"]["blb"] = (table * R_ON / 1500.0).tolist()
+    corner = model.Corner(parameters)
+    assert corner.read_resistance("bl") == pytest.approx(R_ON, rel=1e-6)
+    assert corner.read_resistance("blb") == pytest.approx(1500.0, rel=1e-6)
+    for msel in model.MARGIN_SETTINGS:
+        assert corner.margin_formula(msel, "bl") == pytest.approx(margin_closed_form(msel), rel=1e-6)
+        assert corner.margin_formula(msel, "blb") == pytest.approx(margin_closed_form(msel, 1500.0), rel=1e-6)
+
+
+def test_formula_at_unit_ratio_is_the_default_threshold(ideal_corners):
+    assert model.margin_ratio("00") == 1.0
+    assert model.margin_formula("tt", "00") == pytest.approx(model.threshold("verify", "tt"), rel=1e-9)
+    assert model.margin_formula("ss", "11", side="blb") == pytest.approx(13420.0, rel=1e-6)
+    assert model.read_resistance("ff") == pytest.approx(R_ON, rel=1e-6)
+    assert model.threshold("verify", "tt", msel="10") == pytest.approx(11100.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("msel", ["02", "1", "", "001", "ab", 1, None, b"01"])
+def test_bad_margin_setting_fails(ideal_corners, msel):
+    with pytest.raises(ModelError, match="margin setting"):
+        model.threshold("verify", "tt", msel=msel)
+    with pytest.raises(ModelError, match="margin setting"):
+        model.margin_formula("tt", msel)
+
+
+def test_committed_parameter_file_orders_the_settings():
+    for name, corner in model.load_parameters().items():
+        thresholds = {msel: corner.threshold("verify", msel=msel) for msel in model.MARGIN_SETTINGS}
+        assert thresholds["01"] < thresholds["00"] < thresholds["10"] < thresholds["11"], name
+        assert corner.threshold("verify", msel="00") == corner.threshold("verify"), name
+        assert 1e3 < corner.read_resistance() < 5e3, name
+        assert corner.margin_formula("00") == pytest.approx(thresholds["00"], rel=1e-9), name
+        for msel in ("01", "10", "11"):
+            assert corner.margin_formula(msel) == pytest.approx(thresholds[msel], rel=0.05), (name, msel)
 
 
 # bit error

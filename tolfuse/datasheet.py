@@ -8,12 +8,18 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+from tolfuse import margins, model
+
 CORNERS = ["tt", "ss", "ff", "slown_cold", "slowp_cold"]
+MARGIN_SETTINGS = ["00", "01", "10", "11"]
 LIMITS = ["signoff/tolfuse.limits.toml", "signoff/tolfuse.toml"]
 
 EXTRACTED = "extracted array, other blocks schematic"
 SOURCE = {
     "model_agreement": "model against the extracted array",
+    "margin_01": "extracted array against the formula from block simulations",
+    "margin_10": "extracted array against the formula from block simulations",
+    "margin_11": "extracted array against the formula from block simulations",
     "sequencer_bench": "RTL, Icarus",
     "sequencer_reset": "RTL and synthesised netlist, Icarus",
     "sequencer_routing": "routed sequencer, OpenROAD",
@@ -174,6 +180,58 @@ def need(values, row):
     return values[row]
 
 
+def model_margins(corner_models):
+    """{setting: {corner: kohm}}: the model's verify threshold of every margin setting, BL side."""
+    return {msel: {corner: corner_models[corner].threshold("verify", msel=msel) / 1e3 for corner in CORNERS}
+            for msel in MARGIN_SETTINGS}
+
+
+def transistor_margins(values, records=None):
+    """{setting: {corner: (least, greatest)}} on transistors, both sides.
+
+    Setting 00 is the sign-off run's threshold_verify, and the others come from the
+    records of a make margins run, where given.
+    """
+    found = {"00": by_corner(need(values, "threshold_verify"))}
+    for msel in MARGIN_SETTINGS[1:]:
+        found[msel] = {}
+        for corner in [corner for corner in CORNERS if corner in (records or {})]:
+            sides = [records[corner][f"r_{msel}_{side}_kohm"] for side in ("din1", "din0")]
+            found[msel][corner] = (min(sides), max(sides))
+    return found
+
+
+def margin_plot(model_thresholds, transistors, path):
+    """Every margin setting's threshold over the corners: the model as a line, the transistors as bars."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    for index, msel in enumerate(MARGIN_SETTINGS):
+        color = f"C{index}"
+        axis.plot(range(len(CORNERS)), [model_thresholds[msel][corner] for corner in CORNERS], "o--", color=color,
+                  markersize=4, linewidth=1, label=f"MSEL {msel}, model")
+        spans = transistors.get(msel, {})
+        if spans:
+            xs = [CORNERS.index(corner) + 0.08 for corner in spans]
+            low = [span[0] for span in spans.values()]
+            high = [span[1] for span in spans.values()]
+            axis.vlines(xs, low, high, color=color, linewidth=3)
+            axis.plot(xs + xs, low + high, "s", color=color, markersize=4, label=f"MSEL {msel}, transistors")
+    axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8, rotation=20)
+    axis.set_xlim(-0.6, len(CORNERS) - 0.4)
+    axis.set_ylim(0, 25)
+    axis.grid(alpha=0.3)
+    axis.set_ylabel("verify threshold (kohm)")
+    axis.legend(fontsize=6, ncol=2, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return Path(path)
+
+
 def plots(values, temperature, supply, folder):
     import matplotlib
 
@@ -270,13 +328,17 @@ def main(argv=None):
     parser.add_argument("--temperature", type=Path, required=True, help="values.csv of verify_threshold at tt over temperature")
     parser.add_argument("--supply", type=Path, required=True, help="values.csv of program over the program supply")
     parser.add_argument("--run", required=True, help="the run that made --values, as the table names it")
+    parser.add_argument("--margins", type=Path, help="--out folder of a make margins run, whose transistor figures join the margin curve")
     parser.add_argument("--output", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
         text = characteristics(values, rows(), args.run)
         written = plots(values, read_values(args.temperature), read_values(args.supply), args.output)
-    except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
+        records = margins.read_records(args.margins, margins.CORNERS) if args.margins else None
+        written.append(margin_plot(model_margins(model.load_parameters()), transistor_margins(values, records),
+                                   args.output / "plot_margin_threshold.png"))
+    except (DatasheetError, margins.MarginError, model.ModelError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     (args.output / "characteristics.rst").write_text(text)

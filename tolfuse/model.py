@@ -12,6 +12,11 @@ from scipy.interpolate import RegularGridInterpolator
 CORNERS = ("tt", "ss", "ff", "slown_cold", "slowp_cold")
 MODES = ("normal", "verify")
 SIDES = ("bl", "blb")
+
+# Verify margin settings (MSEL[1:0]): reference loads on, reference legs on
+MARGIN_SETTINGS = {"00": (8, 8), "01": (6, 8), "10": (8, 6), "11": (8, 5)}
+REFERENCE_LEGS = 8
+
 PARAMETER_FILE = Path(__file__).with_name("model_corners.json")
 
 # Search range of a threshold, ohm
@@ -29,6 +34,19 @@ class ModelError(ValueError):
 def check_choice(value, allowed, what):
     if value not in allowed:
         raise ModelError(f"unknown {what} {value!r}; {what}s are: {', '.join(allowed)}")
+
+
+def check_setting(msel):
+    if not isinstance(msel, str):
+        raise ModelError(f"margin setting must be a string such as '01', not {msel!r}")
+    check_choice(msel, tuple(MARGIN_SETTINGS), "margin setting")
+    return msel
+
+
+def margin_ratio(msel):
+    """Loads on over legs on in the reference, the k of a margin setting."""
+    loads, legs = MARGIN_SETTINGS[check_setting(msel)]
+    return loads / legs
 
 
 def check_resistance(value, what):
@@ -191,40 +209,71 @@ class Corner:
             self.cache[key] = develop(self.voltage, current, self.capacitance[side], self.t_dev[mode])
         return self.cache[key]
 
-    def reference(self):
-        """REF voltage when the input switches open in a verify read."""
-        if "ref" not in self.cache:
-            current = self.reference_load - self.reference_legs
-            self.cache["ref"] = develop(self.voltage, current, self.capacitance["ref"], self.t_dev["verify"])
-        return self.cache["ref"]
+    def reference(self, msel="00"):
+        """REF voltage when the input switches open in a verify read at a margin setting.
 
-    def margin(self, r_blown, mode, side="bl", r_partner=200.0, offset=None):
+        The block data hold the eight loads and the eight legs together, and each
+        load and each leg carries an eighth. A leg that is off keeps its drain on REF,
+        so the REF capacitance stays whole. The eight-leg run sets the return
+        switch's drop, which with fewer legs on is slightly less.
+        """
+        key = ("ref", check_setting(msel))
+        if key not in self.cache:
+            loads, legs = MARGIN_SETTINGS[msel]
+            current = (loads * self.reference_load - legs * self.reference_legs) / REFERENCE_LEGS
+            self.cache[key] = develop(self.voltage, current, self.capacitance["ref"], self.t_dev["verify"])
+        return self.cache[key]
+
+    def margin(self, r_blown, mode, side="bl", r_partner=200.0, offset=None, msel="00"):
         """Held difference beyond the latch offset, positive when the blown link reads blown.
 
         The latch reads 1 when INP - INN exceeds its offset. In verify INP holds the
         selected side and INN holds REF. In a normal read INP holds BL and INN holds
-        BLB, so a blown BLB link must drive the difference below the offset.
+        BLB, so a blown BLB link must drive the difference below the offset. The
+        margin setting acts on REF alone, so a normal read ignores it.
         """
         offset = self.offset[mode] if offset is None else offset
         blown = self.bitline(r_blown, mode, side)
         if mode == "verify":
-            return blown - self.reference() - offset
+            return blown - self.reference(msel) - offset
         partner = self.bitline(r_partner, mode, "blb" if side == "bl" else "bl")
         return blown - partner - offset if side == "bl" else blown - partner + offset
 
-    def threshold(self, mode, side="bl", r_partner=200.0, offset=None):
+    def threshold(self, mode, side="bl", r_partner=200.0, offset=None, msel="00"):
         """Blown resistance at which the bit flips, ohm."""
         check_choice(mode, MODES, "mode")
         check_choice(side, SIDES, "side")
+        check_setting(msel)
         r_partner = check_resistance(r_partner, "r_partner")
 
         def signal(log_r):
-            return self.margin(math.exp(log_r), mode, side, r_partner, offset)
+            return self.margin(math.exp(log_r), mode, side, r_partner, offset, msel)
 
         low, high = math.log(R_LOWEST), math.log(R_HIGHEST)
         if signal(low) > 0 or signal(high) < 0:
             raise ModelError(f"{self.name}: no {mode} threshold on the {side} side between {R_LOWEST:g} and {R_HIGHEST:g} ohm")
         return math.exp(optimize.brentq(signal, low, high, xtol=1e-10))
+
+    def read_resistance(self, side="bl"):
+        """R_rd, ohm: the read NMOS in a verify read at the default threshold.
+
+        Its drain is the bitline's held verify voltage with the link at R_D, and its
+        source sits at the link current times R_D, so R_rd is V_BL / I - R_D.
+        """
+        check_choice(side, SIDES, "side")
+        r_default = self.threshold("verify", side)
+        v_bitline = self.bitline(r_default, "verify", side)
+        current = float(self.cell_current(np.array([v_bitline]), r_default, side)[0])
+        if current <= 0:
+            raise ModelError(f"{self.name}: no cell current at {v_bitline:.3f} V on the {side} side")
+        return v_bitline / current - r_default
+
+    def margin_formula(self, msel, side="bl"):
+        """k (R_D + R_rd) - R_rd, ohm, with R_D and R_rd of this corner's blocks."""
+        ratio = margin_ratio(msel)
+        r_default = self.threshold("verify", side)
+        r_read = self.read_resistance(side)
+        return ratio * (r_default + r_read) - r_read
 
     def sigma(self, mode=None):
         """Sigma of the latch offset and the held-input noise together, volt; the larger mode's without a mode."""
@@ -273,10 +322,23 @@ def corner_model(corner):
     return _corners[corner]
 
 
-def threshold(mode, corner, side="bl", r_partner=200.0):
-    """Blown resistance (ohm) at which a bit flips: against REF in verify, against r_partner in a normal read."""
+def threshold(mode, corner, side="bl", r_partner=200.0, msel="00"):
+    """Blown resistance (ohm) at which a bit flips: against REF in verify, against r_partner in a normal read.
+
+    msel is the verify margin setting, "00" (the default) to "11".
+    """
     check_choice(mode, MODES, "mode")
-    return corner_model(corner).threshold(mode, side, r_partner)
+    return corner_model(corner).threshold(mode, side, r_partner, msel=msel)
+
+
+def read_resistance(corner, side="bl"):
+    """The read NMOS (ohm) in series with the link in a verify read at the default threshold."""
+    return corner_model(corner).read_resistance(side)
+
+
+def margin_formula(corner, msel, side="bl"):
+    """Threshold of a margin setting (ohm) by k (R_D + R_rd) - R_rd, k its loads on over legs on."""
+    return corner_model(corner).margin_formula(msel, side)
 
 
 def bit_error(r_blown, mode, corner, r_partner=200.0):
