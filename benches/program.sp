@@ -17,20 +17,18 @@ Rvccd vccd_source vccd 1
 * A normal read of row 1 column 2 with DIN 0 then starts at 3900 ns and RD is left
 * high. A and DIN move to row 2 column 5 with DIN 1 at 4300 ns, and a third pulse runs
 * from 4600 to 5600 ns, so it must reach r2c5a alone, not the read's r1c2b.
-* A and DIN then move to row 3 column 7 at 7000 ns for two more 1 us pulses, from
-* 7300 ns with DIN 1 and from 8900 ns with DIN 0, into the electro-thermal necks below.
 Vpgm pgm_source 0 pwl(0 0 800n 0 801n {vccd} 1800n {vccd} 1801n 0 2400n 0 2401n {vccd} 3400n {vccd} 3401n 0
-+ 4600n 0 4601n {vccd} 5600n {vccd} 5601n 0 7300n 0 7301n {vccd} 8300n {vccd} 8301n 0 8900n 0 8901n {vccd} 9900n {vccd} 9901n 0)
++ 4600n 0 4601n {vccd} 5600n {vccd} 5601n 0)
 Rpgm pgm_source pgm 200
 Va0 a0_source 0 pwl(0 0 500n 0 501n {vccd} 2100n {vccd} 2101n 0 4300n 0 4301n {vccd})
 Ra0 a0_source a0 200
-Va1 a1_source 0 pwl(0 0 500n 0 501n {vccd} 2100n {vccd} 2101n 0 3700n 0 3701n {vccd} 4300n {vccd} 4301n 0 7000n 0 7001n {vccd})
+Va1 a1_source 0 pwl(0 0 500n 0 501n {vccd} 2100n {vccd} 2101n 0 3700n 0 3701n {vccd} 4300n {vccd} 4301n 0)
 Ra1 a1_source a1 200
 Va2 a2_source 0 pwl(0 0 500n 0 501n {vccd} 2100n {vccd} 2101n 0 4300n 0 4301n {vccd})
 Ra2 a2_source a2 200
-Vdin din_source 0 pwl(0 0 500n 0 501n {vccd} 2100n {vccd} 2101n 0 4300n 0 4301n {vccd} 8600n {vccd} 8601n 0)
+Vdin din_source 0 pwl(0 0 500n 0 501n {vccd} 2100n {vccd} 2101n 0 4300n 0 4301n {vccd})
 Rdin din_source din 200
-Va3 a3_source 0 pwl(0 0 3700n 0 3701n {vccd} 4300n {vccd} 4301n 0 7000n 0 7001n {vccd})
+Va3 a3_source 0 pwl(0 0 3700n 0 3701n {vccd} 4300n {vccd} 4301n 0)
 Ra3 a3_source a3 200
 Va4 a4_source 0 pwl(0 0 4300n 0 4301n {vccd})
 Ra4 a4_source a4 200
@@ -40,7 +38,9 @@ Vvfy vfy_source 0 0
 Rvfy vfy_source vfy 200
 
 * macro, DOUT into 20 fF
-Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy msel0 msel1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready vdd v2v vccd 0 tolfuse
+Vmsel0 msel0 0 0
+Vmsel1 msel1 0 0
 Cdout0 dout0 0 20f
 Cdout1 dout1 0 20f
 Cdout2 dout2 0 20f
@@ -49,22 +49,11 @@ Cdout4 dout4 0 20f
 Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
+Cready ready 0 20f
 
 .param ri_r0c7a=200 ib_r0c7a=1 ri_r0c0b=120 ib_r0c0b=1 ri_r2c5a=200 ib_r2c5a=1 ib_r1c2b=1
 
-* electro-thermal necks
-* Both links of r3c7 are the electro-thermal model, fed from SL3 through a current
-* sense source, and their bench links are left open and never blow. The BL-side neck
-* extrapolates the kit's temperature coefficient and the BLB-side neck holds it at
-* its 125 C slope. The model includes its own heads, drawn at the corner's value.
-.include models/link_thermal.spice
-.param ri_r3c7a=1e9 ib_r3c7a=1 ri_r3c7b=1e9 ib_r3c7b=1
-Vneck_extrapolated xdut.sl3 neck_extrapolated 0
-Xneck_extrapolated neck_extrapolated xdut.xarray.xr3c7_la link_thermal held=0
-Vneck_held xdut.sl3 neck_held 0
-Xneck_held neck_held xdut.xarray.xr3c7_lb link_thermal held=1
-
-.tran 1n 10000n 0 10n
+.tran 1n 5800n 0 10n
 
 .control
 save v(xdut.rwl0)
@@ -73,12 +62,6 @@ set links = ( xdut.xarray.xlink_r0c0a.imon xdut.xarray.xlink_r0c0b.imon xdut.xar
 foreach node $links
   save v($node)
 end
-* neck temperatures and currents
-set segments = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-foreach k $segments
-  save v(xneck_extrapolated.t$k) v(xneck_held.t$k)
-end
-save i(vneck_extrapolated) i(vneck_held)
 run
 meas tran i_200 avg v(xdut.xarray.xlink_r0c7a.imon) from=1300n to=1700n
 meas tran i_120 avg v(xdut.xarray.xlink_r0c0b.imon) from=2900n to=3300n
@@ -125,31 +108,6 @@ let i_rd_high_other_ua = peak * 1e6
 let i_edge_other_ua = edge_peak * 1e6
 print i_rd_high_addressed_ma i_rd_high_other_ua i_edge_other_ua
 
-* hottest neck segment in each of the last two pulses, and the lower of the two
-meas tran i_neck_extrapolated avg i(vneck_extrapolated) from=7700n to=8200n
-meas tran i_neck_held avg i(vneck_held) from=9300n to=9800n
-let i_neck_extrapolated_ma = i_neck_extrapolated * 1000
-let i_neck_held_ma = i_neck_held * 1000
-let t_neck_extrapolated_c = -1000
-let t_neck_held_c = -1000
-foreach k $segments
-  let hottest = vecmax(v(xneck_extrapolated.t$k))
-  if hottest gt t_neck_extrapolated_c
-    let t_neck_extrapolated_c = hottest
-  end
-  let hottest = vecmax(v(xneck_held.t$k))
-  if hottest gt t_neck_held_c
-    let t_neck_held_c = hottest
-  end
-end
-let t_neck_c = (t_neck_extrapolated_c + t_neck_held_c - abs(t_neck_extrapolated_c - t_neck_held_c)) / 2
-print i_neck_extrapolated_ma i_neck_held_ma t_neck_extrapolated_c t_neck_held_c t_neck_c
-
-* rise of the held neck's middle over the second half of its pulse
-meas tran t_middle_half find v(xneck_held.t8) at=9400n
-meas tran t_middle_end find v(xneck_held.t8) at=9900n
-let t_neck_drift_k = t_middle_end - t_middle_half
-print t_neck_drift_k
 .endc
 
 .end

@@ -61,69 +61,73 @@
 .func rrel(celsius) {1 + tc1 * (bounded(celsius) - tref - held * max(bounded(celsius) - thold, 0))
 + + tc2 * (bounded(celsius) - tref - held * max(bounded(celsius) - thold, 0)) ** 2
 + + held * slope * max(bounded(celsius) - thold, 0)}
+* The heat term squares the segment's voltage, which Newton's method can also throw
+* far out of range, so the voltage is limited to 50 V there, over twenty times the
+* whole neck's drop in a pulse.
+.func clipped(volts) {min(max(volts, -50), 50)}
 
 * substrate and heads at the simulation's temperature
 Bsub tsub 0 v = temper
 
 * segments, from the p head to the n head
 Bseg1 e0 e1 i = v(e0,e1) / ({rseg} * rrel(v(t1)))
-Bheat1 0 t1 i = v(e0,e1) * v(e0,e1) / ({rseg} * rrel(v(t1)))
+Bheat1 0 t1 i = clipped(v(e0,e1)) * clipped(v(e0,e1)) / ({rseg} * rrel(v(t1)))
 Rdown1 t1 tsub {1 / gdown}
 Cheat1 t1 tsub {cseg}
 Bseg2 e1 e2 i = v(e1,e2) / ({rseg} * rrel(v(t2)))
-Bheat2 0 t2 i = v(e1,e2) * v(e1,e2) / ({rseg} * rrel(v(t2)))
+Bheat2 0 t2 i = clipped(v(e1,e2)) * clipped(v(e1,e2)) / ({rseg} * rrel(v(t2)))
 Rdown2 t2 tsub {1 / gdown}
 Cheat2 t2 tsub {cseg}
 Bseg3 e2 e3 i = v(e2,e3) / ({rseg} * rrel(v(t3)))
-Bheat3 0 t3 i = v(e2,e3) * v(e2,e3) / ({rseg} * rrel(v(t3)))
+Bheat3 0 t3 i = clipped(v(e2,e3)) * clipped(v(e2,e3)) / ({rseg} * rrel(v(t3)))
 Rdown3 t3 tsub {1 / gdown}
 Cheat3 t3 tsub {cseg}
 Bseg4 e3 e4 i = v(e3,e4) / ({rseg} * rrel(v(t4)))
-Bheat4 0 t4 i = v(e3,e4) * v(e3,e4) / ({rseg} * rrel(v(t4)))
+Bheat4 0 t4 i = clipped(v(e3,e4)) * clipped(v(e3,e4)) / ({rseg} * rrel(v(t4)))
 Rdown4 t4 tsub {1 / gdown}
 Cheat4 t4 tsub {cseg}
 Bseg5 e4 e5 i = v(e4,e5) / ({rseg} * rrel(v(t5)))
-Bheat5 0 t5 i = v(e4,e5) * v(e4,e5) / ({rseg} * rrel(v(t5)))
+Bheat5 0 t5 i = clipped(v(e4,e5)) * clipped(v(e4,e5)) / ({rseg} * rrel(v(t5)))
 Rdown5 t5 tsub {1 / gdown}
 Cheat5 t5 tsub {cseg}
 Bseg6 e5 e6 i = v(e5,e6) / ({rseg} * rrel(v(t6)))
-Bheat6 0 t6 i = v(e5,e6) * v(e5,e6) / ({rseg} * rrel(v(t6)))
+Bheat6 0 t6 i = clipped(v(e5,e6)) * clipped(v(e5,e6)) / ({rseg} * rrel(v(t6)))
 Rdown6 t6 tsub {1 / gdown}
 Cheat6 t6 tsub {cseg}
 Bseg7 e6 e7 i = v(e6,e7) / ({rseg} * rrel(v(t7)))
-Bheat7 0 t7 i = v(e6,e7) * v(e6,e7) / ({rseg} * rrel(v(t7)))
+Bheat7 0 t7 i = clipped(v(e6,e7)) * clipped(v(e6,e7)) / ({rseg} * rrel(v(t7)))
 Rdown7 t7 tsub {1 / gdown}
 Cheat7 t7 tsub {cseg}
 Bseg8 e7 e8 i = v(e7,e8) / ({rseg} * rrel(v(t8)))
-Bheat8 0 t8 i = v(e7,e8) * v(e7,e8) / ({rseg} * rrel(v(t8)))
+Bheat8 0 t8 i = clipped(v(e7,e8)) * clipped(v(e7,e8)) / ({rseg} * rrel(v(t8)))
 Rdown8 t8 tsub {1 / gdown}
 Cheat8 t8 tsub {cseg}
 Bseg9 e8 e9 i = v(e8,e9) / ({rseg} * rrel(v(t9)))
-Bheat9 0 t9 i = v(e8,e9) * v(e8,e9) / ({rseg} * rrel(v(t9)))
+Bheat9 0 t9 i = clipped(v(e8,e9)) * clipped(v(e8,e9)) / ({rseg} * rrel(v(t9)))
 Rdown9 t9 tsub {1 / gdown}
 Cheat9 t9 tsub {cseg}
 Bseg10 e9 e10 i = v(e9,e10) / ({rseg} * rrel(v(t10)))
-Bheat10 0 t10 i = v(e9,e10) * v(e9,e10) / ({rseg} * rrel(v(t10)))
+Bheat10 0 t10 i = clipped(v(e9,e10)) * clipped(v(e9,e10)) / ({rseg} * rrel(v(t10)))
 Rdown10 t10 tsub {1 / gdown}
 Cheat10 t10 tsub {cseg}
 Bseg11 e10 e11 i = v(e10,e11) / ({rseg} * rrel(v(t11)))
-Bheat11 0 t11 i = v(e10,e11) * v(e10,e11) / ({rseg} * rrel(v(t11)))
+Bheat11 0 t11 i = clipped(v(e10,e11)) * clipped(v(e10,e11)) / ({rseg} * rrel(v(t11)))
 Rdown11 t11 tsub {1 / gdown}
 Cheat11 t11 tsub {cseg}
 Bseg12 e11 e12 i = v(e11,e12) / ({rseg} * rrel(v(t12)))
-Bheat12 0 t12 i = v(e11,e12) * v(e11,e12) / ({rseg} * rrel(v(t12)))
+Bheat12 0 t12 i = clipped(v(e11,e12)) * clipped(v(e11,e12)) / ({rseg} * rrel(v(t12)))
 Rdown12 t12 tsub {1 / gdown}
 Cheat12 t12 tsub {cseg}
 Bseg13 e12 e13 i = v(e12,e13) / ({rseg} * rrel(v(t13)))
-Bheat13 0 t13 i = v(e12,e13) * v(e12,e13) / ({rseg} * rrel(v(t13)))
+Bheat13 0 t13 i = clipped(v(e12,e13)) * clipped(v(e12,e13)) / ({rseg} * rrel(v(t13)))
 Rdown13 t13 tsub {1 / gdown}
 Cheat13 t13 tsub {cseg}
 Bseg14 e13 e14 i = v(e13,e14) / ({rseg} * rrel(v(t14)))
-Bheat14 0 t14 i = v(e13,e14) * v(e13,e14) / ({rseg} * rrel(v(t14)))
+Bheat14 0 t14 i = clipped(v(e13,e14)) * clipped(v(e13,e14)) / ({rseg} * rrel(v(t14)))
 Rdown14 t14 tsub {1 / gdown}
 Cheat14 t14 tsub {cseg}
 Bseg15 e14 e15 i = v(e14,e15) / ({rseg} * rrel(v(t15)))
-Bheat15 0 t15 i = v(e14,e15) * v(e14,e15) / ({rseg} * rrel(v(t15)))
+Bheat15 0 t15 i = clipped(v(e14,e15)) * clipped(v(e14,e15)) / ({rseg} * rrel(v(t15)))
 Rdown15 t15 tsub {1 / gdown}
 Cheat15 t15 tsub {cseg}
 
