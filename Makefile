@@ -10,7 +10,7 @@ EXTRACTED := build/extracted/tolfuse_array.spice
 NETLIST := build/netlist/tolfuse_array.spice
 TESTER := build/sim/write_read_tester.vvp
 
-.PHONY: all setup netlist sim signoff test read threshold crossings characterise array-gds trim-yield seq-flow datasheet clean check-corner check-mode
+.PHONY: all setup netlist sim signoff test read threshold crossings characterise array-gds trim-yield seq-flow boot-flow datasheet clean check-corner check-mode
 
 all: netlist sim
 
@@ -31,7 +31,7 @@ $(NETLIST): $(EXTRACTED) benches/models/link.spice tolfuse/netlist.py
 
 sim: $(TESTER)
 
-$(TESTER): benches/write_read_tester.sv rtl/tolfuse_seq.sv
+$(TESTER): benches/write_read_tester.sv rtl/tolfuse_seq.sv rtl/tolfuse_boot.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
@@ -89,9 +89,24 @@ datasheet: setup all
 	$(PYTHON) -m tolfuse.datasheet --values $(VALUES) --temperature build/datasheet/temperature/spec/values.csv \
 		--supply build/datasheet/supply/spec/values.csv --run "$(RUN)" --output doc
 
+# verify margin searches at ss, tt and ff against their formula, outside CI;
+# writes doc/margins.rst, also when a row is missed
+MARGIN_CORNERS := ss,tt,ff
+.PHONY: margins
+margins: setup all
+	@rm -rf build/margins/corners; status=0; \
+	signoff sim $(CONFIG) margins --corner $(MARGIN_CORNERS) --samples 0 -j 2 --out build/margins/corners || status=1; \
+	$(PYTHON) -m tolfuse.margins document build/margins/corners --corners $(MARGIN_CORNERS) --config $(CONFIG) \
+		--output doc/margins.rst || status=1; \
+	exit $$status
+
 # sequencer through the stock OpenROAD flow, timed at the slow and fast Liberty corners
 seq-flow: setup
 	$(PYTHON) -m tolfuse.seq_flow --work build/seq_flow
+
+# power-up reader through the same flow, as a design of its own
+boot-flow: setup
+	$(PYTHON) -m tolfuse.seq_flow --design boot --work build/boot_flow
 
 clean:
 	rm -rf build

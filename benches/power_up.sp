@@ -31,7 +31,9 @@ Vvfy vfy_source 0 0
 Rvfy vfy_source vfy 200
 
 * macro, DOUT into 20 fF
-Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy msel0 msel1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready vdd v2v vccd 0 tolfuse
+Vmsel0 msel0 0 0
+Vmsel1 msel1 0 0
 Cdout0 dout0 0 20f
 Cdout1 dout1 0 20f
 Cdout2 dout2 0 20f
@@ -40,6 +42,7 @@ Cdout4 dout4 0 20f
 Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
+Cready ready 0 20f
 
 * Every link intact. The addressed link never blows, so a pulse that a falling
 * supply fails to end keeps its full current.
@@ -70,7 +73,7 @@ end
 foreach node $near $others
   save v($node)
 end
-save v(xdut.xarray.xlink_r0c5a.imon) v(v2v) v(vdd) v(xdut.xrowdrv0.clamp) v(xdut.xpddrv5.clamp)
+save v(xdut.xarray.xlink_r0c5a.imon) v(v2v) v(vdd) v(vccd) v(ready) v(xdut.xrowdrv0.clamp) v(xdut.xpddrv5.clamp)
 
 * supply levels of this corner, from the sources' own PWL lists
 let pw_vdd = @vvdd[pwl]
@@ -102,7 +105,12 @@ let rest = 500e-9
 let window_start = vector(6)
 let window_end = vector(6)
 let fall_v2v = vector(6)
+let supplies_up = vector(6)
+let fall_first = vector(6)
 let peak = 0
+let ready_rise = -1
+let ready_v2v_low = 10
+let ready_missing = 0
 let cases = 0
 let missing = 0
 foreach ramp 100e-9 2e-6
@@ -148,6 +156,8 @@ foreach ramp 100e-9 2e-6
       let window_start[$&phase] = fire
       let window_end[$&phase] = down + $ramp + 20e-9
       let fall_v2v[$&phase] = d_v2v
+      let supplies_up[$&phase] = (u_v2v + u_vccd + abs(u_v2v - u_vccd)) / 2
+      let fall_first[$&phase] = down
       let start = down + 2 * spacing + $ramp + rest
       let phase = phase + 1
     end
@@ -176,6 +186,29 @@ foreach ramp 100e-9 2e-6
       let edges = edges + ((time ge window_start[phase]) & (time le window_start[phase] + 50e-9))
       let edges = edges + ((time ge pulse_end - 20e-9) & (time le pulse_end + 50e-9))
       let pulse_peak[$&phase] = vecmax(abs(v(xdut.xarray.xlink_r0c5a.imon)) * inside)
+
+      * READY: first rise once V2V and VCCD are up, before any supply falls
+      let ready_high = v(ready) gt 0.5 * level_vccd
+      let rose = ready_high * (time ge supplies_up[phase]) * (time le fall_first[phase])
+      if vecmax(rose) gt 0
+        let t_rose = vecmin(time * rose + 1 * (1 - rose))
+        let delay = t_rose - supplies_up[phase]
+        let delay_ns = delay * 1e9
+        echo ramp $ramp pgm $pgm phase $&phase: READY high $&delay_ns ns after V2V and VCCD are up
+        if delay gt ready_rise
+          let ready_rise = delay
+        end
+      else
+        let ready_missing = ready_missing + 1
+        echo ramp $ramp pgm $pgm phase $&phase: READY did not rise
+      end
+
+      * READY against a falling V2V, where V2V falls before VCCD
+      if down_v2v[phase] lt down_vccd[phase]
+        let after = (time ge fall_v2v[phase]) & (time le window_end[phase] + 2 * spacing)
+        let v2v_high = vecmin(v(v2v) * ready_high * after + 10 * (1 - ready_high * after))
+        echo ramp $ramp pgm $pgm phase $&phase: READY high down to V2V $&v2v_high V
+      end
 
       * V2V at which the clamps trip where V2V falls first
       if down_v2v[phase] eq 0
@@ -210,6 +243,13 @@ foreach ramp 100e-9 2e-6
     if run_peak gt peak
       let peak = run_peak
     end
+
+    * lowest V2V with READY high anywhere in the run
+    let ready_high = v(ready) gt 0.5 * level_vccd
+    let run_low = vecmin(v(v2v) * ready_high + 10 * (1 - ready_high))
+    if run_low lt ready_v2v_low
+      let ready_v2v_low = run_low
+    end
     let run_peak_ua = run_peak * 1e6
     let pulse_ma = vecmin(pulse_peak) * 1e3
     echo ramp $ramp pgm $pgm: peak $&run_peak_ua uA in $peak_link, least pulse $&pulse_ma mA
@@ -226,6 +266,15 @@ else
   let i_link_peak_ua = peak * 1e6
   print cases
   print i_link_peak_ua
+end
+
+* READY figures only where it rose in every phase
+if ready_missing gt 0
+  echo error: READY did not rise in $&ready_missing phases
+else
+  let ready_rise_ns = ready_rise * 1e9
+  let ready_v2v_min_v = ready_v2v_low
+  print ready_rise_ns ready_v2v_min_v
 end
 .endc
 

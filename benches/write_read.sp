@@ -12,14 +12,21 @@ Vvccd vccd_source 0 pwl(0 0 100n {vccd})
 Rvccd vccd_source vccd 1
 
 * The tester runs in Icarus: the program-verify sequencer with its 10 MHz clock, then
-* a read-back of every row in both modes at the read supply. It writes write_read.txt in the run folder.
+* a read-back at the read supply. It writes write_read.txt in the run folder.
 * Its pins reach the macro through 1 ns edges and 200 ohm.
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/write_read_tester.vvp"]
 .model to_pin dac_bridge out_low=0 out_high={vccd} t_rise=1n t_fall=1n
 .model from_pin adc_bridge in_low=0.6 in_high=0.9 rise_delay=100p fall_delay=100p
-Atester [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [da4 da3 da2 da1 da0 ddin dpgm drd dvfy dsupply] tester
-Aout [da4 da3 da2 da1 da0 ddin dpgm drd dvfy] [a4_source a3_source a2_source a1_source a0_source din_source pgm_source rd_source vfy_source] to_pin
-Ain [dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] from_pin
+Atester [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dready dreader] [da4 da3 da2 da1 da0 ddin dpgm drd dvfy dsupply dmsel1 dmsel0] tester
+Aout [da4 da3 da2 da1 da0 ddin dpgm drd dvfy dmsel1 dmsel0] [a4_source a3_source a2_source a1_source a0_source din_source pgm_source rd_source vfy_source msel1_source msel0_source] to_pin
+Ain [dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ready reader] [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dready dreader] from_pin
+
+* Read back through the power-up reader (rtl/tolfuse_boot.sv) at the typical
+* supplies, the corner tt: four normal reads and two verify reads of every row at
+* MSEL 01, one word, margin mask and BLANK. At every other corner the tester reads
+* every row back itself, in normal mode and in verify with DIN 1 and DIN 0.
+.param boot_readback = {abs(vdd - 3.3) < 1m && abs(v2v - 2.0) < 1m ? 1 : 0}
+Vreader reader 0 {boot_readback * vccd}
 Ra0 a0_source a0 200
 Ra1 a1_source a1 200
 Ra2 a2_source a2 200
@@ -29,9 +36,11 @@ Rdin din_source din 200
 Rpgm pgm_source pgm 200
 Rrd rd_source rd 200
 Rvfy vfy_source vfy 200
+Rmsel0 msel0_source msel0 200
+Rmsel1 msel1_source msel1 200
 
 * macro, DOUT into 20 fF
-Xdut a0 a1 a2 a3 a4 din pgm rd vfy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd v2v vccd 0 tolfuse
+Xdut a0 a1 a2 a3 a4 din pgm rd vfy msel0 msel1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ready vdd v2v vccd 0 tolfuse
 Cdout0 dout0 0 20f
 Cdout1 dout1 0 20f
 Cdout2 dout2 0 20f
@@ -40,6 +49,7 @@ Cdout4 dout4 0 20f
 Cdout5 dout5 0 20f
 Cdout6 dout6 0 20f
 Cdout7 dout7 0 20f
+Cready ready 0 20f
 
 * Links blow after 1 us above 5 mA to 50 kohm (the defaults), except two. Bit 13
 * (row 1, column 5, BL side) blows only to 3 kohm, so verify fails and it must end
@@ -71,9 +81,11 @@ Cdout7 dout7 0 20f
 * 7 (set xtrtol=7) broke the pattern (design notes).
 .option chgtol=1e-13 abstol=1e-10
 
-* The tester writes its end line at 120.3 us and the transient stops 1.2 us later.
-* An extra pulse anywhere pushes the end line past the stop, so the measurement fails.
-.tran 1n 121.5u 0 9n
+* The tester writes its end line at 120.3 us, or 121.8 us after the reader's 51
+* clocks, and the transient stops 1.2 us later. An extra pulse anywhere pushes the end
+* line past the stop, so the measurement fails.
+.param stop = {boot_readback ? 123.0u : 121.5u}
+.tran 1n {stop} 0 9n
 
 .control
 save v(dout0) v(pgm)

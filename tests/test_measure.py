@@ -121,6 +121,53 @@ def write_log(path, pattern=0xC5A36E19, flagged=(13,), retried=(22,), reads=None
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_boot_log(path, word=0xC5A36E19, margin=0x2000, blank=0, pattern=0xC5A36E19):
+    write_log(path, pattern=pattern, end=False)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("read ")]
+    lines += [f"boot word {word:08x} margin {margin:08x} blank {blank}", "end"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_write_read_through_the_reader(tmp_path):
+    path = tmp_path / "write_read.txt"
+    write_boot_log(path)
+    pattern, bits, boot = measure.write_read_log(path)
+    assert boot == (0xC5A36E19, 0x2000, 0)
+    assert measure.write_read_errors(pattern, bits, boot, {13}, {22}) == 0
+
+    # two wrong word bits, bit 13 read as intact, a missing and an extra margin bit, BLANK
+    cases = [
+        ({"word": 0xC5A36E19 ^ 0x0101}, 2),
+        ({"word": 0xC5A36E19 & ~0x2000}, 1),
+        ({"margin": 0}, 1),
+        ({"margin": 0x402000}, 1),
+        ({"blank": 1}, 1),
+    ]
+    for change, errors in cases:
+        write_boot_log(path, **change)
+        assert measure.write_read_errors(*measure.write_read_log(path), {13}, {22}) == errors
+
+
+def test_write_read_reader_without_valid_and_garbled(tmp_path, capsys):
+    path = tmp_path / "write_read.txt"
+    write_log(path, end=False)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("read ")]
+    path.write_text("\n".join(lines + ["boot no valid after 60 clocks", "end"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="no VALID"):
+        measure.write_read_log(path)
+    assert measure.main(["write_read", "--folder", str(tmp_path)]) == 1
+    assert "errors =" not in capsys.readouterr().out
+
+    # a short word, and both read-backs in one log
+    path.write_text("\n".join(lines + ["boot word c5a36e1 margin 00002000 blank 0", "end"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="unreadable line"):
+        measure.write_read_log(path)
+    write_log(path, end=False)
+    path.write_text(path.read_text() + "boot word c5a36e19 margin 00002000 blank 0\nend\n")
+    with pytest.raises(measure.MeasureError, match="both"):
+        measure.write_read_log(path)
+
+
 def test_write_read_clean_log(tmp_path):
     path = tmp_path / "write_read.txt"
     write_log(path)

@@ -162,12 +162,25 @@ def read_bench(folder, vccd):
     return errors, worst, float(np.max(current)), read_peaks(time, current, starts, time[-1])
 
 
+class BootRead(tuple):
+    """(word, margin, blank) of the power-up reader's one line in the tester's log."""
+
+    __slots__ = ()
+
+    def __new__(cls, word, margin, blank):
+        return super().__new__(cls, (word, margin, blank))
+
+
 def write_read_log(path):
-    """(pattern, {bit: (pulses, flag)}, {(row, mode): word}) of the write-read tester's log."""
+    """(pattern, {bit: (pulses, flag)}, read-back) of the write-read tester's log.
+
+    The read-back is {(row, mode): word} where the tester read every row itself, or a
+    BootRead where the power-up reader read the word back.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no tester log")
-    pattern, bits, reads, ended = None, {}, {}, False
+    pattern, bits, reads, boot, ended = None, {}, {}, None, False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
@@ -178,27 +191,42 @@ def write_read_log(path):
             bits[int(words[1])] = (int(words[3]), int(words[5]))
         elif words[0] == "read" and len(words) == 4 and words[2] in READ_MODES and re.fullmatch(r"[0-9a-fA-F]{2}", words[3]):
             reads[(int(words[1]), words[2])] = int(words[3], 16)
+        elif (words[0] == "boot" and len(words) == 7 and words[1::2] == ["word", "margin", "blank"]
+              and all(re.fullmatch(r"[0-9a-fA-F]{8}", w) for w in words[2:5:2]) and words[6] in ("0", "1")):
+            if boot is not None:
+                raise MeasureError(f"{path}:{number}: a second reader line")
+            boot = BootRead(int(words[2], 16), int(words[4], 16), int(words[6]))
+        elif words[:4] == ["boot", "no", "valid", "after"]:
+            raise MeasureError(f"{path}:{number}: the power-up reader raised no VALID ({line.strip()})")
         elif words == ["end"]:
             ended = True
         else:
             raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
     if pattern is None or not ended:
         raise MeasureError(f"{path}: the tester did not finish")
-    if sorted(bits) != list(range(ROWS * COLUMNS)) or len(reads) != ROWS * len(READ_MODES):
+    if boot is not None and reads:
+        raise MeasureError(f"{path}: both the tester's and the reader's read-back logged")
+    if sorted(bits) != list(range(ROWS * COLUMNS)) or (boot is None and len(reads) != ROWS * len(READ_MODES)):
         raise MeasureError(f"{path}: {len(bits)} bits and {len(reads)} reads logged, 32 and 12 expected")
-    return pattern, bits, reads
+    return pattern, bits, boot if boot is not None else reads
 
 
 def write_read_errors(pattern, bits, reads, flagged, retried=()):
     """Wrong final bits in every read mode, wrong flags and wrong pulse counts.
 
     Bits in flagged must end flagged after four pulses and fail verify, bits in retried
-    must take two pulses, and every other bit one.
+    must take two pulses, and every other bit one. Read back by the power-up reader, every
+    bit of the word must equal the pattern, exactly the flagged bits must set their
+    margin bits, and BLANK must stay low.
     """
     errors = sum(1 for bit, (_, flag) in bits.items() if flag != (bit in flagged))
     for bit, (pulses, _) in bits.items():
         wanted = 4 if bit in flagged else 2 if bit in retried else 1
         errors += pulses != wanted
+    if isinstance(reads, BootRead):
+        word, margin, blank = reads
+        margin_wanted = sum(1 << bit for bit in flagged)
+        return errors + bin(word ^ pattern).count("1") + bin(margin ^ margin_wanted).count("1") + blank
     for row in range(ROWS):
         word = (pattern >> (8 * row)) & 0xFF
         good = sum(1 << column for column in range(COLUMNS) if 8 * row + column not in flagged)
@@ -232,6 +260,11 @@ def main(argv=None):
             flagged = {int(word) for word in args.flagged.split(",") if word}
             retried = {int(word) for word in args.retried.split(",") if word}
             pattern, bits, reads = write_read_log(Path(args.folder) / "write_read.txt")
+            if isinstance(reads, BootRead):
+                word, margin, blank = reads
+                print(f"measure: read back by the power-up reader: word {word:08x} margin {margin:08x} blank {blank}", file=sys.stderr)
+            else:
+                print("measure: read back by the tester, every row in three modes", file=sys.stderr)
             print(f"errors = {write_read_errors(pattern, bits, reads, flagged, retried)}")
             print(f"pulses_total = {sum(pulses for pulses, _ in bits.values())}")
     except MeasureError as error:
