@@ -79,15 +79,15 @@ array-gds: setup $(GDS)
 trim-yield: setup
 	$(PYTHON) -m tolfuse.trim_yield --output doc/trim_yield.rst
 
-# datasheet curves and table from a whole sign-off run, with two sweeps of its own;
-# RUN names that sign-off run in the table
+# datasheet curves and table from a whole sign-off run, with two sweeps of its own and
+# the margin searches of make margins; RUN names that sign-off run in the table
 VALUES ?= build/signoff/tolfuse/spec/values.csv
 datasheet: setup all
 	@[ -n "$(RUN)" ] || { echo "error: set RUN to the sign-off run that made $(VALUES)" >&2; exit 2; }
 	signoff sim $(CONFIG) verify_threshold --corner tt --at temp=-40,27,125 --samples 0 --out build/datasheet/temperature
 	signoff sim $(CONFIG) program --corner ss,tt,ff --at vpgm=4.75,5.0,5.25 --samples 0 --out build/datasheet/supply
 	$(PYTHON) -m tolfuse.datasheet --values $(VALUES) --temperature build/datasheet/temperature/spec/values.csv \
-		--supply build/datasheet/supply/spec/values.csv --run "$(RUN)" --output doc
+		--supply build/datasheet/supply/spec/values.csv --margins build/margins/corners --run "$(RUN)" --output doc
 
 # verify margin searches at ss, tt and ff against their formula, outside CI;
 # writes doc/margins.rst, also when a row is missed

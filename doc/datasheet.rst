@@ -62,10 +62,19 @@ Ports and supplies
      - input
      - VCCD
      - 1 makes the read a verify read
+   * - MSEL[1:0]
+     - input
+     - VCCD
+     - Verify margin (section "Verify margin"). 00 is the specification's verify read
    * - DOUT[7:0]
      - output
      - VCCD
      - Data of the 8 columns of the row read, held until the next read
+   * - READY
+     - output
+     - VCCD
+     - High while V2V is present and the control logic's power-on reset is over. The
+       macro takes RD and PGM only then
 
 Bit k of the trim word is the cell at row k / 8, column k mod 8. In a normal read
 DOUT[c] is 1 when the BL-side link of cell c is blown, so a bit programmed with DIN 1
@@ -76,9 +85,37 @@ The supplies can come up and go down in any order. Programming is disarmed at
 power-up and while VCCD is below its valid level, and it arms once PGM has been seen
 low with VCCD valid. A clamp holds every SL switch off and every PD line low while V2V
 is below about 1.2 V, and a V2V that drops during a program pulse ends the pulse. The
-power-on reset of the control logic lasts up to 500 ns after V2V is up (slowp_cold), so
+power-on reset of the control logic lasts up to about 540 ns after V2V is up (ss), so
 the first read or program pulse must come at least 800 ns after the supplies are
-valid, as every bench applies it.
+valid, as every bench applies it, or after READY has risen.
+
+READY tells the chip when the macro can be read. A brown-out detector on V2V clears
+the power-on reset whenever V2V drops below its trip, so every dip that upsets the
+control logic gives a full reset, and READY is low from the trip until that reset is
+over. READY leaves the V2V domain through a thick-oxide stage into a VCCD buffer, so it
+is 0 V whenever V2V is absent, also with VCCD up. A macro without V2V ignores RD and
+leaves DOUT at 0, which without READY would read as a blank part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - READY
+     - Value
+   * - Rise after V2V and VCCD are at their levels, every supply order
+     - READY_RISE_FIGURES
+   * - V2V at which READY falls, 10 us and 100 ns V2V falls (block bench)
+     - 1.12 to 1.50 V and 0.90 to 1.33 V
+   * - Lowest V2V with READY high, every supply order
+     - READY_LOW_FIGURES
+   * - A V2V dip to 1.6 V
+     - READY stays high
+   * - Static current of the detector and READY
+     - about 2 uA from V2V and 1 uA from VCCD
+
+The rise and the lowest V2V come from ``power_up`` in the sign-off run of the table
+(rows ``ready_rise`` and ``ready_low_without_v2v``). The fall levels, the dip and the
+current come from the block bench ``benches/blocks/ready.sp`` on the schematic control
+block, run by hand at the five corners.
 
 Timing
 ------
@@ -193,6 +230,60 @@ The curves are drawn by ``python3 -m tolfuse.datasheet`` from sign-off's
 ``spec/values.csv`` of the run named in the table, and from two further runs made by
 hand with ``signoff sim``: ``verify_threshold`` at tt over -40, 27 and 125 C, and
 ``program`` at ss, tt and ff over a program supply of 4.75, 5.0 and 5.25 V.
+
+Verify margin
+-------------
+
+MSEL[1:0] sets how many of the reference's eight weak loads and eight legs conduct in
+a verify read, and with them the verify threshold. It is captured with A, DIN and VFY
+(20 ns of setup and hold) and acts on verify reads only. Each leg's replica read NMOS
+is its own switch and each load's gate its own enable, so no device is added in the
+signal path, and with MSEL at 00 the verify read is the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MSEL
+     - Loads on
+     - Legs on
+     - k
+     - Use
+   * - 00
+     - 8
+     - 8
+     - 1
+     - The specification's verify read, 8.7 kohm typical
+   * - 01
+     - 6
+     - 8
+     - 3/4
+     - Drift check at power-up, about 5.6 kohm at tt
+   * - 10
+     - 8
+     - 6
+     - 4/3
+     - Tighter verify on the tester, about 11.8 kohm at tt
+   * - 11
+     - 8
+     - 5
+     - 8/5
+     - Tightest verify on the tester, about 14.6 kohm at tt
+
+The read NMOS is in series with the link, and its replica with each leg, so the
+threshold of a setting is k (R_D + R_rd) - R_rd rather than k R_D, with R_D the
+default threshold and R_rd the read NMOS (1.5 kohm at ff to 3.8 kohm at ss). A link
+that has drifted to 4 kohm reads below the drift threshold at every corner (4.7 kohm
+at ff), so the power-up reader sets its margin bit. ``make margins`` searches every
+setting on the macro at ss, tt and ff and compares it with the formula, with R_D and
+R_rd taken from the model's block simulations at the same corner. CI runs the same
+search at tt (rows ``margin_01``, ``margin_10`` and ``margin_11``, at most 10 %).
+
+.. include:: margins.rst
+
+The model's threshold of every setting over the corners, with the transistors'
+figures where a run holds them:
+
+.. image:: plot_margin_threshold.png
 
 Link model
 ----------
@@ -327,7 +418,8 @@ macro, and its macro-side outputs drive the macro's inputs directly.
 1. Power up in any order and wait at least 800 ns. Hold the sequencer in reset
    (``rst_n`` low) until its clock runs.
 2. Set the pulse pin (``pulse_cycles``) to 0 for the default 200 us pulse, or to the
-   length qualified for the product, in clock cycles.
+   length qualified for the product, in clock cycles. Hold MSEL at 00 for the
+   specification's verify, or at 10 or 11 for a tighter one (section "Verify margin").
 3. For each bit k from 0 to 31, set ``address`` to k and ``data`` to the bit's value,
    and raise ``start`` for one clock. The sequencer applies a pulse, then verifies the
    bit twice: with the bit's own DIN (the blown link must read above the verify
@@ -343,6 +435,74 @@ macro, and its macro-side outputs drive the macro's inputs directly.
 A bit that passes its verify at the tester's corner reads correctly in normal mode at
 every corner, because the normal threshold is far below the lowest verify threshold.
 The model quantifies this margin below.
+
+Power-up reader
+---------------
+
+The chip reads the trim word at every power-up with ``tolfuse_boot``, which comes with
+the macro and runs on the sequencer's 10 MHz clock on sky130_fd_sc_hd at 1.8 V. The
+chip gives the macro's pins to the sequencer on the tester and to the reader in the
+field. The reader starts when READY is high, reads the four rows in normal mode, then
+every row in verify with DIN 1 and with DIN 0 at MSEL 01, the drift setting. Only after
+the last read does it raise VALID, with the word, a margin mask and BLANK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reader port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - ready
+     - input
+     - The macro's READY
+   * - dout[7:0]
+     - input
+     - The macro's DOUT
+   * - a[4:0], din, pgm, rd, vfy, msel[1:0]
+     - output
+     - To the macro's pins. PGM is held low
+   * - valid
+     - output
+     - High after the last read of a pass that READY stayed high through, then held
+       until reset
+   * - trim_word[31:0]
+     - output
+     - The normal read, bit 8 * row + column, 0 while VALID is low
+   * - margin_mask[31:0]
+     - output
+     - Bits whose two verify reads are not exactly one blown link on the side that the
+       normal read gives, 0 while VALID is low
+   * - blank
+     - output
+     - Every link read intact in both verify reads. The word is a virgin part's latch
+       offsets and must not be used
+
+Each read takes four clocks, with A, DIN, VFY and MSEL set one clock before RD and
+held one clock after it, and DOUT sampled 300 ns after RD rises. VALID rises 51
+clocks (5.1 us) after READY, two of them in READY's synchroniser. Any low level of
+READY clears the synchroniser at once, so a read cut short by a loss of V2V is never
+taken, and the reader starts again from the first read two clocks after READY
+returns. Once VALID is high, a later fall of READY starts no new pass, because the
+links cannot have changed and the trims must not move.
+
+At power-up the chip must:
+
+1. Bring up the supplies in any order, with the reader in reset until its clock runs.
+2. Release the reader, which waits for READY.
+3. Wait for VALID, then use ``trim_word`` if BLANK is low.
+4. Treat a set ``margin_mask`` bit as a drifted link. Its normal read is still
+   correct, but the part has lost margin and can be logged or rejected.
+
+On transistors, ``write_read`` reads its programmed word back through the reader at
+tt: the word C5A36E19 came back with only bit 13's margin bit set (its link is left at
+3 kohm, below the drift threshold) and BLANK low. At the other corners the tester reads
+every row back itself.
 
 Predicted yield
 ---------------

@@ -169,6 +169,45 @@ Current in the other links during a pulse
    carry 92 uA at ff backwards, from the array's VSS, which sits 19 mV above VSS at 17 mA
    through the 1.14 ohm VSS grid, into the SL rows that the pull-downs hold at 0 V.
 
+READY shorted to an inner node
+   The first READY stage named its V2V-side node ``ready``, which SPICE takes as the
+   same net as the port READY, so two drivers fought and the control block idled at
+   89 uA (``block_ctrl`` at tt, schematic). The inner node is now ``ready_v2v``.
+
+Power-on reset that did not re-arm
+   After V2V fell, the reset node stayed at 0.68 to 0.73 V, held by the charging PMOS's
+   drain junction and its reverse channel. On V2V's return the reset lasted about 80 ns
+   and READY rose for a moment at 1.35 V of V2V, and dips to 1.0 and 0.6 V gave no
+   reset at all (scratch runs at tt, schematic). A brown-out detector now clears the
+   reset capacitor while V2V is below its trip, and a native diode lets the node follow
+   V2V down to about 0.2 V when VCCD is absent. Every return then gives a full reset at
+   every corner, within 16 ns of the first power-up's (``benches/blocks/ready.sp``).
+
+Brown-out detector
+   An NMOS against a PMOS, both driven by V2V, tripped anywhere from 0.75 V to above
+   2.2 V over the corners, because sf and fs move the two thresholds apart. A divider
+   into an NMOS with a PMOS load on V2V could be high only between |Vtp| and Vtn over the
+   divider ratio, and that window closed at slowp_cold. A 1 to 2 Mohm load on V2V was
+   too slow for a 100 ns return, a native load gated by V2V coupled the falling V2V into
+   the output, and a native clear gated by a V2V-domain output leaked at 125 C and made
+   the reset at ss 11 to 19 % longer. A thin PMOS load made READY fall only at 0.63 V of
+   V2V in a 100 ns fall at ss. The detector is now a res_high_po divider with a MIM
+   capacitor across its upper leg into a thick NMOS, with a thick PMOS load on VCCD, so
+   its output is at VCCD level whatever V2V does. It trips at 1.1 to 1.5 V of V2V on a
+   10 us fall (scratch runs of ``benches/blocks/ready.sp`` at the five corners).
+
+Extra-high poly in the detector
+   A first divider of res_xhigh_po stopped ``v2v_fall`` and a margin search at their
+   first operating point ("out of range for ^" in the resistor's voltage coefficient),
+   and sign-off voids any run with an ngspice error. The divider is res_high_po.
+
+READY during a VCCD ramp with V2V at 0 V
+   At slowp_cold READY stood high for 200 ns while VCCD ramped with V2V absent, because
+   the thin-oxide buffer conducts from about 0.5 V of VCCD and the thick PMOS that holds
+   its input only from about 1.2 V. The buffer is now a thin NOR with the detector's
+   output, and a MIM capacitor from VCCD lifts its input with the ramp. READY then peaks
+   at 33 to 39 mV during the ramp (``benches/blocks/ready.sp``, five corners).
+
 Power and supplies
 ------------------
 
@@ -520,6 +559,15 @@ Narrower neck for more heat
    ff. The neck stays 1.1 um wide.
 
 
+Heat term overflowed at an operating point
+   The neck model's own bench, once the neck pulses left ``program``, stopped at tt at
+   its first operating point ("9.36e168 out of range for *" in the heat source of the
+   last segment): Newton's method tried a segment voltage far out of range, and the
+   heat term squares it. The same circuit had settled inside ``program``. The heat term
+   now clips the segment voltage at 50 V, over twenty times the whole neck's drop in a
+   pulse, and ``neck`` gave 1088.4 C at tt, 1369.9 C at tt and 1458.1 C at ff at
+   5.25 V and -40 C, as ``program`` had (scratch runs, extracted array).
+
 Testbenches
 -----------
 
@@ -786,6 +834,14 @@ CPU budget with every bench in place
    places its tests from the held inputs), and the three rows with mismatch samples
    and the locked corners fix the count of runs. The budget stays open.
 
+Neck pulses in every program run
+   The two neck pulses took about a third of each ``program`` run (78 s against 51 s
+   without them at tt, scratch runs), and ``program`` runs at five corners, twice more
+   for the current rows and five more times for the planted fault ``load_on_vdd``. The
+   pulses are now a bench of their own, ``neck`` (3.5 us, about 27 s at tt), which runs
+   only for the two neck rows, and ``program`` stops at 5.8 us (about 56 s at tt) with
+   its figures unchanged.
+
 Sequencer benches
 -----------------
 
@@ -805,6 +861,18 @@ Reset test saw no reset on the RTL
    variable that starts at 0 has none. The reset test now drops rst_n from a defined
    high level, and both views then count no unknown output.
 
+Power-up reader
+   The view's first power-on delay of 500 ns made ``seq_bench`` fail five checks,
+   because the sequencer's first PGM comes at 450 ns while READY was still low. The
+   view's delay is now 350 ns, the control logic's reset at tt. The random read of a
+   virgin pair changed the known answers of ``tests/cases/view_check.sv``, which now
+   reports the seed's latch offsets and starts its reads with no power-on delay.
+   The flow script rejected the reader's timing report, because OpenSTA escapes the
+   brackets of an instance name in its parasitics report and not in its pin list, so
+   the synchroniser's tie cell looked like a loaded driver without parasitics. Names
+   are now compared with their escapes removed. Icarus refused a conditional between
+   two enumerated values, which the reader writes as if and else.
+
 Read model
 ----------
 
@@ -821,3 +889,8 @@ Timing deck at a fine print step
    ``benches/model/timing.sp`` took 57 s at tt with a 0.1 ns print step and no largest
    step. With a 1 ns print step and a 5 ns largest step it took 9 s, and the verify
    development time moved from 15.029 to 15.019 ns (scratch runs, schematic).
+
+Margin page without its row labels
+   The first ``make margins`` wrote no page, because sign-off's ``table.md`` names a row
+   by its description, not by its name. ``tolfuse/margins.py`` reads the descriptions
+   from the configuration and still fails where a row is absent.

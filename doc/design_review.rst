@@ -250,7 +250,7 @@ The landed macro (drawn array, model, sequencer, datasheet) was reviewed by read
 cells, benches, layout script and documents, by a clean-clone CI run pinned to two cores
 and by short runs of the whole macro outside CI. The later steps of the plan (a link
 that can blow, the verify margin and power-up reader, the drawn periphery) were reviewed
-by hand. Cases 31, 32 and 34 belong to those later steps and are not built yet.
+by hand. Case 34 belongs to the drawn periphery and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +336,35 @@ by hand. Cases 31, 32 and 34 belong to those later steps and are not built yet.
        to reach 1414 C. A 1.0 um neck gave 1393 C at tt against 1370 C and was not
        drawn (design notes). ``tests/test_link_thermal.py`` holds the model to a known
        rise and to the kit's cold resistance.
+   * - 31
+     - Margin-select thresholds off their ratios by up to 18 %: the read NMOS is in
+       series with the link and its replica with each leg, so the threshold is
+       k (R_D + R_rd) - R_rd, not k R_D. The drift setting is 4.8 kohm at ff, so a
+       5 kohm drifted link would pass the drift check there.
+     - serious
+     - MSEL[1:0] switches the reference's margin loads and its legs' replica NMOS from
+       the latched pins, with no device in the signal path. Rows hold each setting
+       within 10 % of k (R_D + R_rd) - R_rd, with R_D and R_rd from the model's block
+       simulations at the corner. The reader's drifted link is 4 kohm.
+     - ``margin_01``, ``margin_10`` and ``margin_11`` at tt in CI: MARGIN_CI_FIGURES.
+       ``make margins`` at ss, tt and ff (``doc/margins.rst``): every setting within
+       2.1 % of its formula, 01 at 4.67 to 4.72 kohm at ff. Every locked row is met with
+       MSEL at 00 in the same CI run.
+   * - 32
+     - The power-up reader cannot tell a missed read from a blank part, and a virgin
+       part's normal read is random.
+     - serious
+     - READY (V2V present and the power-on reset over, with a brown-out detector that
+       re-arms the reset on every V2V dip). ``rtl/tolfuse_boot.sv`` starts on READY,
+       declares BLANK only with READY high throughout, raises VALID after the last read
+       and restarts if READY falls. The view reads a virgin pair at random from a fixed
+       seed.
+     - ``reader_bench`` (healthy part, a link drifted to 4 kohm, a blank part, READY
+       falling in mid-read, a reset in mid-read): 0 failures, and the planted fault
+       ``boot_blank_from_normal.patch`` is caught. ``reader_reset`` 0 unknown outputs,
+       the reader's stock flow with positive slack at both Liberty corners.
+       ``write_read`` at tt read back C5A36E19 through the reader with only bit 13's
+       margin bit set. ``power_up``: READY_CI_FIGURES.
    * - 33
      - The 2-core budget has little room: a clean-clone ``.ci/run`` pinned to two cores
        took 82.5 of the 100 minutes.

@@ -4,7 +4,7 @@ tolfuse is a 32-bit differential paired eFuse OTP hard macro on SKY130. It holds
 
 The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so four SL drivers supply the program current for the whole array, and the per-column PD and PDB lines select which link of which cell blows. Every circuit is hand-written SPICE on the kit's 5 V devices (`g5v0d10v5`), with thin-oxide devices only in the DOUT buffers. The cell array is drawn by a `klayout.db` script and simulated from its extraction; the other blocks are schematics.
 
-The tester programs the macro through `tolfuse_seq`, a program-verify sequencer in SystemVerilog on sky130_fd_sc_hd at 1.8 V, which pulses a link, verifies it with the bit's own DIN and with the inverse, and flags the bit after four pulses. A Python model of the read path (`tolfuse/model.py`), fed by block simulations, predicts the thresholds and the probability that a bit reads wrong, and its Monte Carlo of the trim procedure gives the predicted yield in the datasheet, `doc/datasheet.rst`.
+The tester programs the macro through `tolfuse_seq`, a program-verify sequencer in SystemVerilog on sky130_fd_sc_hd at 1.8 V, which pulses a link, verifies it with the bit's own DIN and with the inverse, and flags the bit after four pulses. At every power-up the chip reads the word through `tolfuse_boot`, a reader on the same clock that waits for the macro's READY, reads every row in normal mode and in verify at the drift margin, and gives the word with a margin mask and a BLANK flag. Two pins, MSEL[1:0], tighten the verify threshold for the tester or loosen it for the drift check. A Python model of the read path (`tolfuse/model.py`), fed by block simulations, predicts the thresholds and the probability that a bit reads wrong, and its Monte Carlo of the trim procedure gives the predicted yield in the datasheet, `doc/datasheet.rst`.
 
 ```
  A[4:0] DIN RD PGM VFY (VCCD)                              VDD  V2V  VCCD  VSS
@@ -84,6 +84,8 @@ Other targets:
 | `make netlist` | Writes `build/netlist/tolfuse_array.spice` from the extracted array |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 | `make seq-flow` | Runs the sequencer through the stock OpenROAD flow in `build/seq_flow` and prints its route violations and slack |
+| `make boot-flow` | The same for the power-up reader, in `build/boot_flow` |
+| `make margins` | Runs the `margins` bench at ss, tt and ff in `build/margins/corners` and writes `doc/margins.rst`, also when a row is missed (then it exits 1) |
 | `make characterise` | Runs the model's block simulations at every corner, the sense amplifier's mismatch run and its noise estimate, and writes the model's parameter file |
 | `make trim-yield` | Runs the model's Monte Carlo of the program-verify procedure and writes `doc/trim_yield.rst` |
 | `make datasheet` | Draws the datasheet's curves and writes its table of characteristics from a sign-off run |
@@ -104,9 +106,11 @@ Corners are `tt`, `ss`, `ff`, `slown_cold` and `slowp_cold`, as locked in `signo
 | PGM | input | VCCD | Program pulse. The addressed link conducts while PGM is high |
 | RD | input | VCCD | A rising edge starts a self-timed read of row A[4:3] |
 | VFY | input | VCCD | 1 makes the read a verify read |
+| MSEL[1:0] | input | VCCD | Verify margin: 00 the specification's verify read (8 reference loads, 8 legs), 01 drift check (6 loads, 8 legs), 10 and 11 tighter verify (8 loads with 6 or 5 legs) |
 | DOUT[7:0] | output | VCCD | Read data of the 8 columns, held until the next read |
+| READY | output | VCCD | High while V2V is present and the control logic's power-on reset is over; the macro takes RD and PGM only then |
 
-A, DIN and VFY are captured at the rising edge of RD or PGM and need 20 ns of setup and hold. PGM acts on its rising edge only: programming is disarmed at power-up and while VCCD is below its valid level, and arms once PGM has been seen low with VCCD valid. PGM is ignored during a read, and RD while PGM is high. A read that starts within the recovery time after PGM falls is held until the programmed row's SL is back at 0 V. The latches close for the read itself, not for the RD pin, so an RD left high after its read does not hold an old address for the next PGM edge. In a normal read DOUT[c] is 1 when the BL-side link of cell c is blown. In a verify read DOUT[c] is 1 when the link that DIN selects is above the verify threshold.
+A, DIN, VFY and MSEL are captured at the rising edge of RD or PGM and need 20 ns of setup and hold. PGM acts on its rising edge only: programming is disarmed at power-up and while VCCD is below its valid level, and arms once PGM has been seen low with VCCD valid. PGM is ignored during a read, and RD while PGM is high. A read that starts within the recovery time after PGM falls is held until the programmed row's SL is back at 0 V. The latches close for the read itself, not for the RD pin, so an RD left high after its read does not hold an old address for the next PGM edge. In a normal read DOUT[c] is 1 when the BL-side link of cell c is blown. In a verify read DOUT[c] is 1 when the link that DIN selects is above the verify threshold.
 
 ## Benches
 
@@ -119,13 +123,18 @@ In simulation every link of the array is the bench model in `benches/models/link
 | `read` | errors, t_access_ns, i_link_peak_ua | In one transient, the checkerboard and then its inverse as link values. Each row is read in verify with DIN 1 and with DIN 0, and the four rows are read back to back in normal mode as at power-up. `tolfuse/measure.py` decodes DOUT and times every DOUT edge |
 | `normal_threshold` | r_kohm (BL and BLB side) | One transient with a read every 300 ns. The BL link of row 3, column 7 and the BLB link of column 6 are searched together against 200 ohm partners, 0.2 to 2.5 kohm in log steps to 2 %, each decision on a read that follows an earlier one |
 | `verify_threshold` | r_kohm (four cases) | One transient with a read every 300 ns. The bit of row 2, column 4 is searched with DIN 1 and DIN 0, each with the other seven cells of the row all intact and all blown, 2.5 to 30 kohm to 2 %. Each test value is placed from the held inputs of the read before, and each bracket closes on two decided reads |
-| `program` | i_200_ma, i_120_ma, i_link_after_program_ua, i_rd_high_addressed_ma, i_rd_high_other_ua, t_neck_c | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls. A read of row 1 that leaves RD high, then a pulse to row 2, column 5 with another DIN, whose addressed link must carry the program current and every other link at most 250 uA once SL has settled. Two 1 us pulses into the neck model of r3c7, once with the kit's temperature coefficient extrapolated and once held at its 125 C slope above 125 C; the lower of the two peaks is `t_neck_c` |
+| `program` | i_200_ma, i_120_ma, i_link_after_program_ua, i_rd_high_addressed_ma, i_rd_high_other_ua | Two 1 us pulses, into the farthest cell's link at 200 ohm and the nearest cell's at 120 ohm, then a read raised 2 ns after PGM falls. A read of row 1 that leaves RD high, then a pulse to row 2, column 5 with another DIN, whose addressed link must carry the program current and every other link at most 250 uA once SL has settled |
+| `neck` | t_neck_c | Two 1 us pulses into the neck model of r3c7, once with the kit's temperature coefficient extrapolated and once held at its 125 C slope above 125 C; the lower of the two peaks is `t_neck_c` |
 | `supply` | i_total_ma | A 20 ns read every 200 ns, average of all three supplies over four cycles |
-| `power_up` | i_link_peak_ua | Four transients (100 ns and 2 us ramps, PGM low and PGM pulsing) of six phases each, in which the supplies rise and fall in every order, each supply falling first and alone, with a program pulse under way when they fall: 48 cases |
-| `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads every row back at the read supply. Bit 13 blows only to 3 kohm and must end flagged after four pulses; bit 22 needs a retry |
+| `power_up` | i_link_peak_ua, ready_rise_ns, ready_v2v_min_v | Four transients (100 ns and 2 us ramps, PGM low and PGM pulsing) of six phases each, in which the supplies rise and fall in every order, each supply falling first and alone, with a program pulse under way when they fall: 48 cases. In each phase READY must rise, and the bench prints its latest rise after V2V and VCCD reach their levels and the lowest V2V at which READY is high |
+| `write_read` | errors | The sequencer in Icarus programs pattern C5A36E19 with 2 us pulses into links that blow after 1 us, verifies each bit with its own DIN and the inverse, retries up to three times, then reads the word back at the read supply: at tt through the power-up reader (word, margin mask and BLANK; bit 13 must read correctly and set its margin bit), at the other corners by the tester, every row in normal mode and in verify with both DIN. Bit 13 blows only to 3 kohm and must end flagged after four pulses; bit 22 needs a retry |
 | `model` | error_pct | Runs the model's block decks in `benches/model/` at the corner (load and read NMOS I-V, the reference leg through its return switch, development time, bitline capacitance with the extracted wire), predicts the verify threshold with `tolfuse/model.py`, searches the macro's own verify threshold (the first case of `verify_threshold`) and compares the two |
 | `seq_bench` | failures | The sequencer in Icarus around the macro's behavioural view (`views/tolfuse.sv`): pulse width at the default and at a set length, a bit that blows at once, one that needs a retry, one left partly blown and one that never blows (flagged after four pulses), a partner open from the start, back-to-back bits, A, DIN and VFY one clock before and after every strobe, and a reset in mid-pulse that drops PGM at once |
 | `seq_reset` | unknown_outputs | Outputs of the sequencer that are unknown or floating after reset, on the RTL and on its Yosys netlist of sky130_fd_sc_hd cells |
+| `margins` | error_01_pct, error_10_pct, error_11_pct | Runs the model's block decks at the corner and computes k (R_D + R_rd) - R_rd for MSEL 01, 10 and 11. One transient of `benches/margin_threshold.sp` then searches each setting with DIN 1 and DIN 0 from its formula to two decided reads 2 % apart. The error is the worse side's distance from its own formula |
+| `boot_bench` | failures | The power-up reader in Icarus around the behavioural view: a healthy part, a link drifted to 4 kohm, a blank part whose normal read is random, READY falling in mid-read and returning, and a reset in mid-read |
+| `boot_reset` | unknown_outputs | Outputs of the reader that are unknown after reset, on the RTL and on its Yosys netlist |
+| `boot_flow` | route_violations, setup and hold slack | The reader through the same stock flow as the sequencer, as a design of its own |
 | `seq_flow` | route_violations, setup and hold slack | The kit's stock OpenROAD flow on sky130_fd_sc_hd, then OpenSTA on the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time, with a 5 % derate |
 | `array_links` | r_ohm | Analog configuration: every intact link of the extracted array with its two contact heads (each the spreading out of the neck, then a ladder of its contact rows), at the corner's temperature and at -40 and 125 C |
 
@@ -156,9 +165,9 @@ The whole CI therefore fits the 2-core machine with 3.8 minutes to spare. Agains
 | `cells/` | One subcircuit a file: cell, array, row driver, PD driver, load, reference, sense amplifier, control, top level |
 | `layout/` | The array's drawing script on `klayout.db` and the script that draws `doc/array_layout.png` |
 | `benches/` | Plain ngspice benches, one per figure group, the bench link model and the electro-thermal neck model, the write-read tester, the model's block decks (`benches/model/`), the sequencer's bench and reset test, and block benches |
-| `rtl/` | The program-verify sequencer in SystemVerilog |
+| `rtl/` | The program-verify sequencer and the power-up reader in SystemVerilog |
 | `views/` | The macro's behavioural Verilog view, for simulation only |
-| `flow/` | The sequencer's configuration and constraints for the stock OpenROAD flow, and its timing script |
+| `flow/` | The sequencer's and the reader's configurations and constraints for the stock OpenROAD flow, and the timing script |
 | `tolfuse/` | The array netlist script, the bench measurements, the read model and its characterisation with the parameter file it writes (`model_corners.json`), the trim-yield Monte Carlo, the sequencer's simulation and flow scripts, the datasheet generator, the crossing runs, the link head's spreading resistance and the bench time table |
 | `signoff/` | The two sign-off configurations, their locked limits and the list of open items |
 | `doc/` | Datasheet with its generated table, curves and trim yield, design review, design notes, the crossing figures and the array picture |
