@@ -102,11 +102,11 @@ leaves DOUT at 0, which without READY would read as a blank part.
    * - READY
      - Value
    * - Rise after V2V and VCCD are at their levels, every supply order
-     - READY_RISE_FIGURES
+     - 149 ns (ff) to 543 ns (ss), at most 1000 ns
    * - V2V at which READY falls, 10 us and 100 ns V2V falls (block bench)
      - 1.12 to 1.50 V and 0.90 to 1.33 V
    * - Lowest V2V with READY high, every supply order
-     - READY_LOW_FIGURES
+     - 0.95 V (ss) to 1.35 V (slown_cold), at least 0.7 V
    * - A V2V dip to 1.6 V
      - READY stays high
    * - Static current of the detector and READY
@@ -367,6 +367,9 @@ The figures come from the ``program`` bench run by hand with ``signoff sim`` on
 corner's own conditions, and one at each corner with ``--at vpgm=5.25 --at temp=-40``
 and with ``--at vpgm=5.25 --at temp=125``. Sign-off holds the ff figure at 5.25 V and
 -40 C (row ``neck_melts``) and prints the others (row ``neck_melts_every_corner``).
+The neck pulses have since moved into a bench of their own, ``neck``, which gave the
+same figures in the sign-off run of the table (1088 C at tt, 1458 C at ff at 5.25 V and
+-40 C).
 
 Production trim procedure
 -------------------------

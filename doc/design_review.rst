@@ -325,7 +325,7 @@ by hand. Case 34 belongs to the drawn periphery and is not built yet.
      - serious
      - ``benches/models/link_thermal.spice``: 15 segments, each following its own
        temperature through the kit's tc1 and tc2, cooled through the oxide with edge
-       spreading and along the poly into the heads. ``program`` prints the hottest
+       spreading and along the poly into the heads. ``neck`` (once part of ``program``) prints the hottest
        segment with the coefficient extrapolated and held at its 125 C slope, and the
        lower counts. The SL switch was widened from 100 to 400 um to give ss more power
        (13.39 mA into 200 ohm against 11.95, ff 22.35 mA into 120 ohm against 25).
@@ -346,7 +346,8 @@ by hand. Case 34 belongs to the drawn periphery and is not built yet.
        the latched pins, with no device in the signal path. Rows hold each setting
        within 10 % of k (R_D + R_rd) - R_rd, with R_D and R_rd from the model's block
        simulations at the corner. The reader's drifted link is 4 kohm.
-     - ``margin_01``, ``margin_10`` and ``margin_11`` at tt in CI: MARGIN_CI_FIGURES.
+     - ``margin_01``, ``margin_10`` and ``margin_11`` at tt in CI: 1.76, 0.98 and 0.99 % in
+       the clean-clone run of 9b3734d.
        ``make margins`` at ss, tt and ff (``doc/margins.rst``): every setting within
        2.1 % of its formula, 01 at 4.67 to 4.72 kohm at ff. Every locked row is met with
        MSEL at 00 in the same CI run.
@@ -364,7 +365,9 @@ by hand. Case 34 belongs to the drawn periphery and is not built yet.
        ``boot_blank_from_normal.patch`` is caught. ``reader_reset`` 0 unknown outputs,
        the reader's stock flow with positive slack at both Liberty corners.
        ``write_read`` at tt read back C5A36E19 through the reader with only bit 13's
-       margin bit set. ``power_up``: READY_CI_FIGURES.
+       margin bit set. ``power_up`` at the five corners: READY
+       rises 149 to 543 ns after V2V and VCCD reach their levels and is never high below
+       0.95 V of V2V (ss), over all 48 supply cases (same run).
    * - 33
      - The 2-core budget has little room: a clean-clone ``.ci/run`` pinned to two cores
        took 82.5 of the 100 minutes.
@@ -375,4 +378,10 @@ by hand. Case 34 belongs to the drawn periphery and is not built yet.
        within the 100, with ``SIGNOFF PASS`` for both configurations (README). Only 3.8
        minutes are left: ``program`` grew from 4.8 to 20.2 minutes of run time and
        ``power_up`` from 12.9 to 20.0, so the margin and reader benches of the next step
-       need time found elsewhere first.
+       need time found elsewhere first. The neck pulses then moved from ``program`` into
+       a bench of their own, ``neck``, which saved about 7 minutes of run time. With the
+       margin rows and the reader on transistors at tt, ss and ff in ``make margins``, the
+       clean-clone ``.ci/run`` of 9b3734d pinned to two cores ended in 98.6 minutes with
+       ``SIGNOFF PASS`` for both configurations (198.7 minutes of run time, README), 1.4
+       minutes inside the budget, so a drawn block can join the models configuration only
+       once time is found again.

@@ -27,6 +27,13 @@ SOURCE = {
     "sequencer_hold_slow": "routed sequencer, OpenROAD",
     "sequencer_setup_fast": "routed sequencer, OpenROAD",
     "sequencer_hold_fast": "routed sequencer, OpenROAD",
+    "reader_bench": "RTL, Icarus",
+    "reader_reset": "RTL and synthesised netlist, Icarus",
+    "reader_routing": "routed reader, OpenROAD",
+    "reader_setup_slow": "routed reader, OpenROAD",
+    "reader_hold_slow": "routed reader, OpenROAD",
+    "reader_setup_fast": "routed reader, OpenROAD",
+    "reader_hold_fast": "routed reader, OpenROAD",
 }
 
 
@@ -39,6 +46,13 @@ ONE_RUN = {
     "sequencer_hold_slow": "ss, 100 C, 1.60 V Liberty",
     "sequencer_setup_fast": "ff, -40 C, 1.95 V Liberty",
     "sequencer_hold_fast": "ff, -40 C, 1.95 V Liberty",
+    "reader_bench": "one run",
+    "reader_reset": "one run",
+    "reader_routing": "one run",
+    "reader_setup_slow": "ss, 100 C, 1.60 V Liberty",
+    "reader_hold_slow": "ss, 100 C, 1.60 V Liberty",
+    "reader_setup_fast": "ff, -40 C, 1.95 V Liberty",
+    "reader_hold_fast": "ff, -40 C, 1.95 V Liberty",
 }
 
 

@@ -26,11 +26,11 @@ The tester programs the macro through `tolfuse_seq`, a program-verify sequencer 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-24 at commit cf70d75 (`make signoff`), pinned to two cores with `taskset -c 0,1`. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every transistor-level bench simulates it from that extraction with bench links. The other blocks are schematics with junction areas.
+Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-24 at commit 9b3734d (`make signoff`), pinned to two cores with `taskset -c 0,1`. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every transistor-level bench simulates it from that extraction with bench links. The other blocks are schematics with junction areas.
 
 Each link is a res_generic_po dogbone: a neck 1.1 um wide and 1.90 um long under the resistor marker, between two heads 6.0 um wide with 17 by 5 contacts, with no li or metal within 1 um of the neck. The cell pitch is 24.9 by 13.4 um, and the drawn array, with its dummy ring, spines and tap ring, is 219.7 by 77.9 um (17,121 um2 in sign-off's figure). Its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads between 121.98 ohm (ff, -40 C) and 197.44 ohm (ss, 125 C). The link bench adds to each head the 0.40 squares by which current spreading out of the neck exceeds the ladder of contact rows, solved in `tolfuse/head_spreading.py`. The picture is `doc/array_layout.png`.
 
-The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row was met at every corner and mismatch sample, and the three planted faults were caught. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the curves, the programming conditions, the production trim procedure and the predicted yield.
+The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row was met at every corner and mismatch sample, MSEL held at 00 in every bench but the margin searches, and the four planted faults were caught. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the curves, the programming conditions, the production trim procedure and the predicted yield.
 
 | Row | Limit | tt | ss | ff | slown_cold | slowp_cold |
 |---|---|---|---|---|---|---|
@@ -39,27 +39,32 @@ The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row wa
 | Access time, RD to DOUT | at most 100 ns | 31.1 ns | 43.6 ns | 22.1 ns | 35.1 ns | 42.4 ns |
 | Peak intact-link current in a read | at most 250 uA | 92.8 uA | 61.6 uA | 146.6 uA | 77.4 uA | 48.9 uA |
 | Normal-read threshold against 200 ohm, both sides | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.20 | 0.21 |
-| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.33 | | | | 0.20 to 0.39 |
-| Verify threshold, DIN 1 and DIN 0, rest of row intact and blown | 5 to 15 kohm | 8.23 to 8.32 | 9.82 to 10.01 | 6.84 to 6.91 | 7.94 to 8.02 | 7.68 to 7.99 |
-| Verify threshold, 10 mismatch samples, four cases | 5 to 15 kohm | | 9.35 to 10.35 | 6.57 to 7.09 | | |
+| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.35 | | | | 0.20 to 0.46 |
+| Verify threshold, DIN 1 and DIN 0, rest of row intact and blown, MSEL 00 | 5 to 15 kohm | 8.23 to 8.32 | 9.83 to 10.03 | 6.84 to 6.91 | 7.94 to 8.18 | 7.69 to 8.00 |
+| Verify threshold, 10 mismatch samples, four cases | 5 to 15 kohm | | 9.57 to 10.55 | 6.72 to 7.16 | | |
 | Program current into 200 ohm at 4.75 V | at least 10 mA | | 13.39 mA | | | |
 | Program current into 120 ohm at 5.25 V | at most 25 mA | | | 22.35 mA | | |
 | Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.19 mA | | | | |
-| Model against the transistors, verify threshold (model / transistors, kohm) | at most 15 % | 0.68 % (8.26 / 8.32) | 1.40 % (9.95 / 9.82) | 0.39 % (6.87 / 6.84) | 0.38 % (8.05 / 8.02) | 1.43 % (8.02 / 7.91) |
-| Peak link current, every supply order rising and falling (project row) | at most 250 uA | 50.6 uA | 24.2 uA | 130.1 uA | 119.9 uA | 45.7 uA |
+| Model against the transistors, verify threshold (model / transistors, kohm) | at most 15 % | 0.69 % (8.26 / 8.32) | 1.23 % (9.95 / 9.83) | 0.39 % (6.87 / 6.84) | 0.37 % (8.05 / 8.02) | 1.33 % (8.02 / 7.92) |
+| Peak link current, every supply order rising and falling (project row) | at most 250 uA | 50.5 uA | 24.2 uA | 130.4 uA | 119.9 uA | 45.9 uA |
 | Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 90 uA | 60 uA | 138 uA | 74 uA | 48 uA |
 | Addressed link, pulse with RD left high after a read of another address (project row) | at least 10 mA | 16.54 mA | 13.39 mA | 18.95 mA | 18.54 mA | 16.88 mA |
-| Every other link in that pulse, once SL has settled (project row) | at most 250 uA | 87 uA | 61 uA | 108 uA | 101 uA | 94 uA |
+| Every other link in that pulse, once SL has settled (project row) | at most 250 uA | 87 uA | 61 uA | 108 uA | 102 uA | 94 uA |
+| READY high after V2V and VCCD reach their levels, every supply order (project row) | at most 1000 ns | 298 ns | 543 ns | 149 ns | 395 ns | 421 ns |
+| Lowest V2V at which READY is high, supplies rising and falling (project row) | at least 0.7 V | 1.25 V | 0.95 V | 1.30 V | 1.35 V | 1.12 V |
+| Margin setting against k (R_D + R_rd) - R_rd, MSEL 01 / 10 / 11 (project rows) | at most 10 % | 1.76 / 0.98 / 0.99 % | | | | |
 | Hottest neck segment in a 1 us pulse at 5.25 V and -40 C (project row) | at least 1414 C | | | 1458 C | | |
 | The same at the corner's own program supply and temperature (stretch) | at least 1414 C | 1088 C | 808 C | 1458 C | 1347 C | 1081 C |
 
-A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.6 % (ss). The model row compares `tolfuse/model.py`, fed by block simulations at the same corner with the bitline capacitance taken from the extracted array (237 to 295 fF with the hold capacitor), with the macro's own verify search.
+A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.8 % (ss). The model row compares `tolfuse/model.py`, fed by block simulations at the same corner with the bitline capacitance taken from the extracted array (237 to 295 fF with the hold capacitor), with the macro's own verify search.
 
-The neck's temperature is an estimate by the electro-thermal model in the `program` bench. It reaches the melting point of silicon only in a fast part at 5.25 V and -40 C, and at those conditions a typical part reaches 1370 C and an ss part 1280 C (scratch runs of `program`, datasheet section "Programming conditions"), so the stretch row stays unmet at four corners. Whether the neck blows is decided by test structures on silicon.
+The neck's temperature is an estimate by the electro-thermal model in the `neck` bench. It reaches the melting point of silicon only in a fast part at 5.25 V and -40 C, and at those conditions a typical part reaches 1370 C and an ss part 1280 C (scratch runs of `neck` and, before it was split off, of `program`; datasheet section "Programming conditions"), so the stretch row stays unmet at four corners. Whether the neck blows is decided by test structures on silicon.
 
-The sequencer's rows, which run once: `seq_bench` 0 failures, `seq_reset` 0 unknown outputs on the RTL and on its Yosys netlist, and after the stock OpenROAD flow (362 cells, 42 flip-flops, core 5205 um2) 0 route violations, setup slack 66.2 ns and hold slack 0.43 ns at the slow Liberty corner, and 68.9 ns and 0.17 ns at the fast one, with a 5 % derate.
+The sequencer's rows, which run once: `seq_bench` 0 failures, `seq_reset` 0 unknown outputs on the RTL and on its Yosys netlist, and after the stock OpenROAD flow (362 cells, 42 flip-flops, core 5205 um2) 0 route violations, setup slack 66.2 ns and hold slack 0.43 ns at the slow Liberty corner, and 68.9 ns and 0.17 ns at the fast one, with a 5 % derate. The power-up reader's rows: `boot_bench` 0 failures, `boot_reset` 0 unknown outputs on the RTL and on its Yosys netlist, and after the same flow as a design of its own 0 route violations, setup slack 65.0 ns and hold slack 0.69 ns at the slow Liberty corner, and 68.4 ns and 0.21 ns at the fast one. `write_read` at tt read its word back through the reader on transistors: word C5A36E19, margin mask 00002000 (bit 13, left at 3 kohm, reads correctly in normal mode and fails the drift check) and BLANK low.
 
-The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current` at three corners (164 to 394 uA), `tests/faults/ref_load_on_strong_enable.patch` (the reference loads' gate tied to the strong-load enable in the top level) fails `model_agreement` at all five corners (172 to 294 %), `tests/faults/seq_din_with_strobe.patch` (DIN flipped on the clock edge that raises RD) fails `sequencer_bench` with 43 failures, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners (ss at -40 C, ff at 125 C and 2.7 V, sf and fs at 125 C, and the resistors against the transistors) are recorded in `doc/crossings.rst`: 81 figures of the blocks' shortest benches, all met, from `make crossings` at commit cf70d75. The mismatch rows ran without samples there and are left out of that table.
+The margin settings were searched on transistors at tt in CI and at ss, tt and ff by `make margins` (`doc/margins.rst`, at commit 760350e, whose circuits equal those of 9b3734d): every setting lies within 2.1 % of k (R_D + R_rd) - R_rd at all three corners. MSEL 01 gives 4.67 to 4.72 kohm at ff, 5.53 to 5.57 at tt and 6.38 to 6.44 at ss, so a link drifted to 4 kohm fails the drift check at each of them. READY's fall in a 10 us and a 100 ns V2V fall and its behaviour through a V2V dip come from the block bench `benches/blocks/ready.sp` (schematic control block, run by hand at the five corners, datasheet section "Ports and supplies").
+
+The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads fed from VDD) fails `read_after_program_link_current` at three corners (164 to 394 uA), `tests/faults/ref_load_on_strong_enable.patch` (the reference loads' gate tied to the strong-load enable in the top level) fails `model_agreement` at all five corners (172 to 294 %), `tests/faults/seq_din_with_strobe.patch` (DIN flipped on the clock edge that raises RD) fails `sequencer_bench` with 43 failures, `tests/faults/boot_blank_from_normal.patch` (the reader's BLANK taken from the normal read) fails `reader_bench` with 1 failure, and `tests/faults/link_b_without_sl_via.patch` (the BLB-side links drawn without their SL via) fails LVS. The crossing corners (ss at -40 C, ff at 125 C and 2.7 V, sf and fs at 125 C, and the resistors against the transistors) are recorded in `doc/crossings.rst`: 81 figures of the blocks' shortest benches, all met, from `make crossings` at commit cf70d75. The mismatch rows ran without samples there and are left out of that table.
 
 ## Use
 
@@ -116,7 +121,7 @@ A, DIN, VFY and MSEL are captured at the rising edge of RD or PGM and need 20 ns
 
 Every bench is a plain ngspice deck in `benches/` on the whole macro: the array from its extraction, the other blocks as schematics. Supplies ramp up at the start of each run, and the first read or program pulse comes at 800 ns, after the control logic's power-on reset. Inputs are driven at VCCD levels through 200 ohm with 1 ns edges, V2V through 50 ohm, and every DOUT drives 20 fF.
 
-In simulation every link of the array is the bench model in `benches/models/link.spice`. `tolfuse/netlist.py` reads the flat extraction that `signoff extract` writes, places each extracted strip by what it connects (its SL row, the PD or PDB gate of its program NMOS, and the read NMOS to BL or BLB), leaves out the dummy strips with both ends on VSS, refuses a netlist with other than 64 placed links, and writes `build/netlist/tolfuse_array.spice` with every link replaced by the model. A link keeps its intact value `ri` until a current above `ib` has flowed through it for `tb` in all, then it takes its blown value `rb`. A pulse below `ib` leaves the link as it is, so a link blown only to a few kohm never blows further. The defaults are 150 ohm, 50 kohm, 5 mA and 1 us, and a bench sets any link's values with `.param` lines named by position (`ri_r2c6b` is the BLB-side link of row 2, column 6). The intact value is also the voltage of the link's source `Vset`, 1 V per kohm, so benches change it with `alter` (`alter v.xdut.xarray.xlink_r2c4a.vset dc = 8.2`) and parse the netlist once. The blow current and time are assumptions, because the kit has no model of a link blowing. The drawn link is a dogbone whose 1.1 by 1.90 um neck is unsilicided poly that opens only once it melts, so the `program` bench also pulses an electro-thermal model of the neck (`benches/models/link_thermal.spice`, 15 segments with the kit's sheet and temperature coefficient at the corner, cooled through the field oxide and into the heads) through the whole program path and prints its hottest segment's peak temperature. The model takes the place of one cell's two bench links, which are left open, through the array's hierarchical nets.
+In simulation every link of the array is the bench model in `benches/models/link.spice`. `tolfuse/netlist.py` reads the flat extraction that `signoff extract` writes, places each extracted strip by what it connects (its SL row, the PD or PDB gate of its program NMOS, and the read NMOS to BL or BLB), leaves out the dummy strips with both ends on VSS, refuses a netlist with other than 64 placed links, and writes `build/netlist/tolfuse_array.spice` with every link replaced by the model. A link keeps its intact value `ri` until a current above `ib` has flowed through it for `tb` in all, then it takes its blown value `rb`. A pulse below `ib` leaves the link as it is, so a link blown only to a few kohm never blows further. The defaults are 150 ohm, 50 kohm, 5 mA and 1 us, and a bench sets any link's values with `.param` lines named by position (`ri_r2c6b` is the BLB-side link of row 2, column 6). The intact value is also the voltage of the link's source `Vset`, 1 V per kohm, so benches change it with `alter` (`alter v.xdut.xarray.xlink_r2c4a.vset dc = 8.2`) and parse the netlist once. The blow current and time are assumptions, because the kit has no model of a link blowing. The drawn link is a dogbone whose 1.1 by 1.90 um neck is unsilicided poly that opens only once it melts, so the `neck` bench pulses an electro-thermal model of the neck (`benches/models/link_thermal.spice`, 15 segments with the kit's sheet and temperature coefficient at the corner, cooled through the field oxide and into the heads) through the whole program path and prints its hottest segment's peak temperature. The model takes the place of one cell's two bench links, which are left open, through the array's hierarchical nets.
 
 | Bench | Figures | What it does |
 |---|---|---|
@@ -140,23 +145,26 @@ In simulation every link of the array is the bench model in `benches/models/link
 
 ### Run time
 
-The whole `.ci/run` of a clean clone of cf70d75, pinned to two cores (`taskset -c 0,1`, so sign-off ran two simulations at a time), with an empty HOME and CI=true, ended after 5773 s, 96.2 minutes of wall time, against the 100 minutes allowed on a 2-core machine. The set-up and the tests took under a minute, the array's sign-off under a minute, and the macro's sign-off 95.3 minutes, of which the planted faults took 5.9. For the first 35 minutes of that run the same machine also ran `make crossings` and the datasheet's two sweeps on four other cores, which may have slowed it. The table gives each bench's run time in that run, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section), and its share of the macro's 197.5 minutes of run time. Every ngspice run is one thread; `seq_flow` runs the OpenROAD flow on two. The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` one).
+The whole `.ci/run` of a clean clone of 9b3734d, pinned to two cores (`taskset -c 0,1`, so sign-off ran two simulations at a time), with an empty HOME and CI=true, ended after 5918 s, 98.6 minutes of wall time, against the 100 minutes allowed on a 2-core machine. The set-up, the tests and the array's sign-off took under a minute together, and the macro's sign-off 97.8 minutes, of which the planted faults took 4.8. No other simulation ran on the machine during the run. The table gives each bench's run time in that run, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section), and its share of the macro's 198.7 minutes of run time. Every ngspice run is one thread; `seq_flow` and `boot_flow` run the OpenROAD flow on two. The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` and `boot_bench` one each).
 
 | Bench | Runs | Minutes of run time | Share | Longest run |
 |---|---|---|---|---|
-| `write_read` | 5 | 70.9 | 35.9 % | 15.9 |
-| `verify_threshold` | 25 | 32.7 | 16.6 % | 1.6 |
-| `normal_threshold` | 25 | 21.6 | 10.9 % | 1.3 |
-| `program` | 13 | 20.2 | 10.2 % | 2.5 |
-| `power_up` | 5 | 20.0 | 10.1 % | 4.5 |
-| `read` | 5 | 14.6 | 7.4 % | 3.2 |
-| `model` | 10 | 14.1 | 7.1 % | 2.1 |
-| `seq_flow` | 1 | 2.6 | 1.3 % | 2.6 |
-| `supply` | 1 | 0.8 | 0.4 % | 0.8 |
-| `seq_reset`, `seq_bench` | 3 | 0.0 | 0.0 % | 0.0 |
-| all | 93 | 197.5 | | |
+| `write_read` | 5 | 64.3 | 32.4 % | 14.0 |
+| `verify_threshold` | 25 | 42.5 | 21.4 % | 2.2 |
+| `power_up` | 5 | 21.1 | 10.6 % | 4.5 |
+| `normal_threshold` | 25 | 20.3 | 10.2 % | 1.5 |
+| `read` | 5 | 15.3 | 7.7 % | 3.4 |
+| `model` | 10 | 14.0 | 7.0 % | 2.1 |
+| `program` | 12 | 10.5 | 5.3 % | 1.3 |
+| `boot_flow` | 1 | 3.0 | 1.5 % | 3.0 |
+| `neck` | 6 | 2.6 | 1.3 % | 0.5 |
+| `margins` | 1 | 2.3 | 1.2 % | 2.3 |
+| `seq_flow` | 1 | 2.0 | 1.0 % | 2.0 |
+| `supply` | 1 | 0.9 | 0.5 % | 0.9 |
+| `seq_reset`, `boot_reset`, `seq_bench`, `boot_bench` | 6 | 0.0 | 0.0 % | 0.0 |
+| all | 103 | 198.7 | | |
 
-The whole CI therefore fits the 2-core machine with 3.8 minutes to spare. Against the run of 6263deb (155.4 minutes of run time), `program` grew from 4.8 to 20.2 minutes with its 10 us transient (the pulse with RD left high and the two neck pulses) and the 400 um SL switch, and `power_up` from 12.9 to 20.0. The earlier aim of 100 CPU-minutes for the models configuration and 110 for the whole CI stays out of reach and stands open in `signoff/pending`, with the attempts recorded in the design notes. `write_read` takes about 14 minutes a corner on average (15.9 at most) against the 6 planned, about 20 s for each of its 36 program-verify cycles, of which the two verify reads take most. Every bench runs with ngspice's KLU solver at a pivot threshold of 0.1; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC (its verify thresholds at its own tolerances are in its header).
+The whole CI therefore fits the 2-core machine with 1.4 minutes to spare. Against the run of cf70d75 (197.5 minutes of run time), the margin searches, the reader's flow and its benches add 5.3 minutes, and moving the neck pulses out of `program` into `neck` saved about 7 (`program` 20.2 minutes there, `program` and `neck` 13.1 here). `verify_threshold` took 42.5 minutes against 32.7 in that run with the same searches (its figures at MSEL 00 moved by at most 0.16 kohm), so part of the run-time is the machine's and can vary by several minutes from run to run. The earlier aim of 100 CPU-minutes for the models configuration and 110 for the whole CI stays out of reach and stands open in `signoff/pending`, with the attempts recorded in the design notes. `write_read` takes about 13 minutes a corner, about 20 s for each of its 36 program-verify cycles, of which the two verify reads take most. At tt it reads back through the power-up reader, whose 12 reads replace the tester's 12. Every bench runs with ngspice's KLU solver at a pivot threshold of 0.1; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC (its verify thresholds at its own tolerances are in its header).
 
 ## Files
 
