@@ -65,8 +65,8 @@ module boot_bench;
   // time A, DIN, VFY and MSEL against every RD strobe
   logic watching = 1'b0;
 
-  read_order #(.CLOCK_NS(CLOCK_NS)) order (
-      .watching(watching), .a(a), .din(din), .vfy(vfy), .msel(msel), .rd(rd));
+  strobe_order #(.CLOCK_NS(CLOCK_NS), .BENCH("boot_bench")) order (
+      .watching(watching), .a(a), .din(din), .vfy(vfy), .msel(msel), .pgm(pgm), .rd(rd));
 
   // Check every read of a pass against its place: four normal reads, then each row in
   // verify at MSEL 01 with DIN 1 and DIN 0. The bench restarts the count where the reader
@@ -281,53 +281,6 @@ module boot_bench;
     $display("boot_bench: %0d of %0d checks failed", failed, checks_made);
     $display("failures = %0d", failed + (checks_made > PLANNED_CHECKS ? checks_made - PLANNED_CHECKS : PLANNED_CHECKS - checks_made));
     $finish(0);
-  end
-
-endmodule
-
-
-// A, DIN, VFY and MSEL must stand one clock before every RD rising edge and stay until one
-// clock after its falling edge. Each process judges only from the times that the others
-// have recorded, so a move in the same time step as an edge is counted exactly once.
-module read_order #(
-    parameter real CLOCK_NS = 100.0,
-    parameter real SLACK_NS = 0.001
-) (
-    input logic       watching,
-    input logic [4:0] a,
-    input logic       din,
-    input logic       vfy,
-    input logic [1:0] msel,
-    input logic       rd
-);
-
-  integer violations = 0;
-  real    last_change = -1.0e12;
-  real    rd_rise = -1.0e12, rd_fall = -1.0e12;
-
-  always @(a or din or vfy or msel) begin
-    if (watching && (rd_rise > rd_fall || $realtime < rd_fall + CLOCK_NS - SLACK_NS)) begin
-      violations = violations + 1;
-      $display("boot_bench: %0.1f ns: A, DIN, VFY or MSEL moved during RD or within a clock after it",
-               $realtime);
-    end
-    last_change = $realtime;
-  end
-
-  always @(posedge rd) begin
-    if (rd === 1'b1) begin
-      if (watching && $realtime - last_change < CLOCK_NS - SLACK_NS) begin
-        violations = violations + 1;
-        $display("boot_bench: %0.1f ns: RD rose %0.1f ns after A, DIN, VFY or MSEL moved", $realtime,
-                 $realtime - last_change);
-      end
-      rd_rise = $realtime;
-    end
-  end
-
-  always @(negedge rd) begin
-    if (rd === 1'b0)
-      rd_fall = $realtime;
   end
 
 endmodule

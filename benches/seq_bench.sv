@@ -67,8 +67,8 @@ module seq_bench;
   // time A, DIN and VFY against every strobe once the first reset has ended
   logic watching = 1'b0;
 
-  strobe_order #(.CLOCK_NS(CLOCK_NS)) order (
-      .watching(watching), .a(a), .din(din), .vfy(vfy), .pgm(pgm), .rd(rd));
+  strobe_order #(.CLOCK_NS(CLOCK_NS), .BENCH("seq_bench")) order (
+      .watching(watching), .a(a), .din(din), .vfy(vfy), .msel(2'b00), .pgm(pgm), .rd(rd));
 
   // count the pulses and verify reads of the operation under way
   logic   in_operation = 1'b0;
@@ -273,78 +273,6 @@ module seq_bench;
     $display("seq_bench: %0d of %0d checks failed", failed, checks_made);
     $display("failures = %0d", failed + (checks_made > PLANNED_CHECKS ? checks_made - PLANNED_CHECKS : PLANNED_CHECKS - checks_made));
     $finish(0);
-  end
-
-endmodule
-
-
-// A, DIN and VFY must stand one clock before every PGM or RD rising edge and stay until
-// one clock after its falling edge. Each process judges only from the times that the
-// others have recorded, never from the present level of a signal, so a move in the same
-// time step as an edge is counted exactly once whichever process runs first.
-module strobe_order #(
-    parameter real CLOCK_NS = 100.0,
-    parameter real SLACK_NS = 0.001
-) (
-    input logic       watching,
-    input logic [4:0] a,
-    input logic       din,
-    input logic       vfy,
-    input logic       pgm,
-    input logic       rd
-);
-
-  integer violations = 0;
-  integer strobes = 0;
-  real    last_change = -1.0e12;
-  real    pgm_rise = -1.0e12, pgm_fall = -1.0e12;
-  real    rd_rise = -1.0e12, rd_fall = -1.0e12;
-
-  function automatic logic inside_strobe();
-    return pgm_rise > pgm_fall || rd_rise > rd_fall ||
-           $realtime < pgm_fall + CLOCK_NS - SLACK_NS || $realtime < rd_fall + CLOCK_NS - SLACK_NS;
-  endfunction
-
-  task automatic rising(input string name);
-    strobes = strobes + 1;
-    if (watching && $realtime - last_change < CLOCK_NS - SLACK_NS) begin
-      violations = violations + 1;
-      $display("seq_bench: %0.1f ns: %s rose %0.1f ns after A, DIN or VFY moved", $realtime, name,
-               $realtime - last_change);
-    end
-  endtask
-
-  always @(a or din or vfy) begin
-    if (watching && inside_strobe()) begin
-      violations = violations + 1;
-      $display("seq_bench: %0.1f ns: A, DIN or VFY moved during a strobe or within a clock after it",
-               $realtime);
-    end
-    last_change = $realtime;
-  end
-
-  always @(posedge pgm) begin
-    if (pgm === 1'b1) begin
-      rising("PGM");
-      pgm_rise = $realtime;
-    end
-  end
-
-  always @(posedge rd) begin
-    if (rd === 1'b1) begin
-      rising("RD");
-      rd_rise = $realtime;
-    end
-  end
-
-  always @(negedge pgm) begin
-    if (pgm === 1'b0)
-      pgm_fall = $realtime;
-  end
-
-  always @(negedge rd) begin
-    if (rd === 1'b0)
-      rd_fall = $realtime;
   end
 
 endmodule

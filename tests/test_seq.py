@@ -8,7 +8,7 @@ from tolfuse import seq_sim
 
 CASES = Path(__file__).parent / "cases"
 VIEW = seq_sim.ROOT / "views" / "tolfuse.sv"
-BENCH = seq_sim.ROOT / "benches" / "seq_bench.sv"
+WATCHER = seq_sim.ROOT / "benches" / "strobe_order.sv"
 
 
 def logged_values(path):
@@ -68,7 +68,7 @@ def test_reset_prints_no_figure_without_the_gate_run(monkeypatch, tmp_path, caps
 
 
 def test_strobe_order_known_answer(tmp_path):
-    violations = seq_sim.simulate([BENCH, CASES / "strobe_order_check.sv"], tmp_path, "order", "violations",
+    violations = seq_sim.simulate([WATCHER, CASES / "strobe_order_check.sv"], tmp_path, "order", "violations",
                                   "strobe_order_check")
     assert violations == 7
     assert logged_values(tmp_path / "order.log")["strobes"] == "8"

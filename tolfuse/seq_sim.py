@@ -13,11 +13,11 @@ LIBERTY = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = ("verilog/primitives.v", "verilog/sky130_fd_sc_hd.v")
 CELL_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
 
-BENCH_SOURCES = ("benches/seq_bench.sv", "views/tolfuse.sv", "rtl/tolfuse_seq.sv")
+BENCH_SOURCES = ("benches/seq_bench.sv", "benches/strobe_order.sv", "views/tolfuse.sv", "rtl/tolfuse_seq.sv")
 RESET_BENCH = "benches/seq_reset.sv"
 SEQUENCER = "rtl/tolfuse_seq.sv"
 
-BOOT_BENCH_SOURCES = ("benches/boot_bench.sv", "views/tolfuse.sv", "rtl/tolfuse_boot.sv")
+BOOT_BENCH_SOURCES = ("benches/boot_bench.sv", "benches/strobe_order.sv", "views/tolfuse.sv", "rtl/tolfuse_boot.sv")
 BOOT_RESET_BENCH = "benches/boot_reset.sv"
 READER = "rtl/tolfuse_boot.sv"
 

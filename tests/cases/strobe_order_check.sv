@@ -9,7 +9,7 @@ module strobe_order_check;
   logic       din, vfy, pgm, rd;
 
   strobe_order #(.CLOCK_NS(100.0)) order (
-      .watching(watching), .a(a), .din(din), .vfy(vfy), .pgm(pgm), .rd(rd));
+      .watching(watching), .a(a), .din(din), .vfy(vfy), .msel(2'b00), .pgm(pgm), .rd(rd));
 
   initial begin
     a = '0; din = 1'b0; vfy = 1'b0; pgm = 1'b0; rd = 1'b0;
