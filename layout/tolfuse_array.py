@@ -5,36 +5,8 @@ import sys
 
 import klayout.db as db
 
-# GDS layers (cifinput of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech)
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "polyres": (66, 13),
-    "licon": (66, 44),
-    "npc": (95, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "hvi": (75, 20),
-    "li": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met1_label": (68, 5),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "met2_label": (69, 5),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "met3_label": (70, 5),
-}
-
-# Cuts: size and spacing (um)
-CUTS = {
-    "licon": (0.17, 0.17),
-    "mcon": (0.17, 0.19),
-    "via": (0.15, 0.17),
-    "via2": (0.20, 0.20),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import CUTS, LAYERS, Drawing, Mirrored, box, grid  # noqa: E402
 
 # Cell and array
 ROWS = 4
@@ -126,60 +98,6 @@ def hot(name):
     return value * (1 + tc1 * delta + tc2 * delta * delta)
 
 
-def grid(value):
-    return int(round(value * 200)) * 5
-
-
-def box(x1, y1, x2, y2):
-    return db.Box(grid(x1), grid(y1), grid(x2), grid(y2))
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def rect(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def cuts(self, layer, x1, y1, x2, y2):
-        """Fill a box with as many cuts as fit, centred, and return the count."""
-        size, space = CUTS[layer]
-        pitch = size + space
-        columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
-        rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {layer} in {x1},{y1},{x2},{y2}")
-        left = (x1 + x2) / 2 - (columns * pitch - space) / 2
-        bottom = (y1 + y2) / 2 - (rows * pitch - space) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x = left + column * pitch
-                y = bottom + row * pitch
-                self.rect(layer, x, y, x + size, y + size)
-        return columns * rows
-
-    def label(self, layer, text, x, y):
-        index = self.layout.layer(*LAYERS[layer + "_label"])
-        self.cell.shapes(index).insert(db.Text(text, db.Trans(grid(x), grid(y))))
-
-
-class Mirrored:
-    """Draws a shape in the A half and its mirror about the cell's centre line."""
-
-    def __init__(self, drawing):
-        self.drawing = drawing
-
-    def rect(self, layer, x1, y1, x2, y2):
-        self.drawing.rect(layer, x1, y1, x2, y2)
-        self.drawing.rect(layer, CELL_WIDTH - x1, y1, CELL_WIDTH - x2, y2)
-
-    def cuts(self, layer, x1, y1, x2, y2):
-        self.drawing.cuts(layer, CELL_WIDTH - x2, y1, CELL_WIDTH - x1, y2)
-        return self.drawing.cuts(layer, x1, y1, x2, y2)
-
-
 def head_contacts(head, inner):
     """The licon array of a head, HEAD_COLUMNS by HEAD_ROWS, centred across it.
 
@@ -237,7 +155,7 @@ def draw_link(draw, x, y):
 def draw_cell(layout):
     cell = layout.create_cell("tolfuse_cell")
     draw = Drawing(layout, cell)
-    both = Mirrored(draw)
+    both = Mirrored(draw, CELL_WIDTH / 2)
 
     # links A and B at the outer edges
     lower, upper = draw_link(draw, LINK_X, LINK_Y)
