@@ -8,9 +8,10 @@ MODE ?= normal
 GDS := build/gds/tolfuse_array.gds
 EXTRACTED := build/extracted/tolfuse_array.spice
 NETLIST := build/netlist/tolfuse_array.spice
+PERIPHERY_GDS := build/gds/tolfuse_load.gds build/gds/tolfuse_sa.gds build/gds/tolfuse_ref.gds
 TESTER := build/sim/write_read_tester.vvp
 
-.PHONY: all setup netlist sim signoff test read threshold crossings characterise array-gds trim-yield seq-flow boot-flow datasheet clean check-corner check-mode
+.PHONY: all setup netlist sim signoff test read threshold crossings characterise array-gds periphery-gds trim-yield seq-flow boot-flow datasheet clean check-corner check-mode
 
 all: netlist sim
 
@@ -20,8 +21,12 @@ setup:
 netlist: $(NETLIST)
 
 # drawn array, its extraction, and the array netlist with bench links from that extraction
-$(GDS): layout/tolfuse_array.py
+$(GDS): layout/tolfuse_array.py layout/drawing.py
 	$(PYTHON) layout/tolfuse_array.py --output $@
+
+# drawn periphery blocks, one script each
+build/gds/tolfuse_%.gds: layout/tolfuse_%.py layout/drawing.py
+	$(PYTHON) layout/tolfuse_$*.py --output $@
 
 $(EXTRACTED): $(GDS) cells/tolfuse_array.spice cells/tolfuse_cell.spice signoff/tolfuse_array.toml
 	signoff extract signoff/tolfuse_array.toml tolfuse_array
@@ -35,10 +40,12 @@ $(TESTER): benches/write_read_tester.sv rtl/tolfuse_seq.sv rtl/tolfuse_boot.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# sign-off, whole: the drawn array, then the macro; both run even if the first fails
-signoff: setup all
+# sign-off, whole: the drawn array, the drawn periphery, then the macro; each runs even if
+# one before it fails
+signoff: setup all $(PERIPHERY_GDS)
 	@status=0; \
 	signoff run signoff/tolfuse_array.toml || status=1; \
+	signoff run signoff/tolfuse_periphery.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
@@ -74,6 +81,12 @@ crossings: setup all
 array-gds: setup $(GDS)
 	$(PYTHON) layout/plot_array.py --gds $(GDS) --output doc/array_layout.png
 	signoff run signoff/tolfuse_array.toml
+
+# drawn periphery: the three blocks' GDS, their picture beside the array in doc/, then
+# their analog sign-off
+periphery-gds: setup $(GDS) $(PERIPHERY_GDS)
+	$(PYTHON) layout/plot_periphery.py --gds build/gds --output doc/periphery_layout.png
+	signoff run signoff/tolfuse_periphery.toml
 
 # the model's Monte Carlo of the program-verify procedure; writes doc/trim_yield.rst
 trim-yield: setup

@@ -46,6 +46,11 @@ XPWEAK7 REF LOADMARGIN_B V2V V2V sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=2 ad=1.75 
 XNREPLICA7 REF LEG67 MID7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.0 as=1.0 pd=5 ps=5
 XRREF7 MID7 REFRET VSS sky130_fd_pr__res_high_po_1p41 l=33.9
 
+* dummy resistors at the ends of the row, both ends on VSS, so every leg's
+* resistor has the same neighbours
+XRDUMMY0 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.9
+XRDUMMY1 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.9
+
 * bitline wire and drains of eight columns
 XCREF REF VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13   $ brings REF to 8 x 78 fF, eight bitlines
 .ends tolfuse_ref
