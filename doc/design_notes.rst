@@ -439,6 +439,42 @@ Met3 bands wider than 3 um at 0.3 um spacing
    band to 4.05 um (SL row 3.99 ohm end to end at 125 C) and the VSS band to 4.95 um
    (worst cell 1.22 ohm to the spines).
 
+Drawn periphery
+---------------
+
+Latch offset from wire on its output nodes
+   The first extraction of the drawn sense amplifier gave a nominal input offset of
+   about -7 mV at tt in a verify read, against about 0 mV on the schematic (block bench
+   ``benches/periphery/sa.sp``). The OUTN strap under the input pair was longer than
+   the OUTP strap, and a scratch run of the schematic with 0.63 fF added on OUTN alone
+   moved the offset by -5.2 mV. The OUTP strap now runs out to the OUTN drains and is a
+   little wider, so both latch nodes carry about the same wire. The nominal offset on
+   the extraction is then -1.38 to +0.41 mV over the five corners. What is left comes
+   from the coupling of each input to the opposite output (0.89 fF from INP to OUTN
+   against 0.79 fF from INN to OUTP).
+
+Hold capacitor straps shorted
+   The first drawing of the two hold capacitors ran the INN strap on met4 over the INP
+   plate's met4 and shorted INP to INN (LVS). Each strap now rises from its own plate's
+   top edge and crosses to its pad above the plates.
+
+Input pair dummies in every simulation
+   The dummy at each end of the interdigitated input pair shares its inner diffusion
+   with a TAIL column. With its gate and outer side on V2V it was a real device, which
+   LVS needed in the schematic, so the macro would have simulated 16 more transistors
+   in every bench. Both sides and the gate of each dummy are now on TAIL, so it is off
+   and shorted, and LVS drops it. The schematic keeps the sense amplifier's devices as
+   they were, and the offset sigma of the ten samples moved from 6.18 to 6.17 mV.
+
+Spacing met while drawing the periphery
+   Tap strips under 0.41 um left no room for a licon (now 0.42 to 0.5 um); separate
+   nsdm boxes on the switch row came closer than 0.38 um (one implant now covers the
+   row); the thick n-wells of the sense amplifier need 2.0 um between them in Magic's
+   rules (the level stage moved); the met1 of the reference's tap ring, drawn inset
+   by ``tap()``, left notches where its sides met (full met1 over each side). In the
+   reference, n-diffusion of the replica NMOS lay more than 15 um from a p-tap (Magic's
+   LU.2), so a p-tap strip now runs between the resistor heads and the replicas.
+
 Link temperature
 ----------------
 

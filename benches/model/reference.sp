@@ -39,7 +39,7 @@ set wr_vecnames
 * legs alone, then legs and their weak loads
 echo "reference: REF sweep"
 dc vref_drive 0 $&v2v_level 0.01
-wrdata reference_legs.dat i(vref_drive) v(refret) v(xref.mid0)
+wrdata reference_legs.dat i(vref_drive)
 alter vloadref_b dc = 0
 dc vref_drive 0 $&v2v_level 0.01
 wrdata reference_loaded.dat i(vref_drive)

@@ -2,7 +2,7 @@
 
 tolfuse is a 32-bit differential paired eFuse OTP hard macro on SKY130. It holds the production trim word of an automotive power-management chip, is read at every power-up from -40 to 125 C, and is programmed once on the tester with a pulse-and-verify procedure. Each bit is a pair of polysilicon links, and exactly one link of the pair is blown. A normal read compares the two links of a cell, and a verify read compares the selected link with a reference of about 8.7 kohm, so a link that is blown too little is caught on the tester.
 
-The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so four SL drivers supply the program current for the whole array, and the per-column PD and PDB lines select which link of which cell blows. Every circuit is hand-written SPICE on the kit's 5 V devices (`g5v0d10v5`), with thin-oxide devices only in the DOUT buffers. The cell array is drawn by a `klayout.db` script and simulated from its extraction; the other blocks are schematics.
+The array has 4 rows of 8 cells. The source lines (SL) run along the rows, so four SL drivers supply the program current for the whole array, and the per-column PD and PDB lines select which link of which cell blows. Every circuit is hand-written SPICE on the kit's 5 V devices (`g5v0d10v5`), with thin-oxide devices only in the DOUT buffers. The cell array, the column's bitline load and sense amplifier and the verify reference are drawn by `klayout.db` scripts and simulated from their extractions; the control block and the row and PD drivers are schematics.
 
 The tester programs the macro through `tolfuse_seq`, a program-verify sequencer in SystemVerilog on sky130_fd_sc_hd at 1.8 V, which pulses a link, verifies it with the bit's own DIN and with the inverse, and flags the bit after four pulses. At every power-up the chip reads the word through `tolfuse_boot`, a reader on the same clock that waits for the macro's READY, reads every row in normal mode and in verify at the drift margin, and gives the word with a margin mask and a BLANK flag. Two pins, MSEL[1:0], tighten the verify threshold for the tester or loosen it for the drift check. A Python model of the read path (`tolfuse/model.py`), fed by block simulations, predicts the thresholds and the probability that a bit reads wrong, and its Monte Carlo of the trim procedure gives the predicted yield in the datasheet, `doc/datasheet.rst`.
 
@@ -70,11 +70,11 @@ The planted faults were caught: `tests/faults/load_on_vdd.patch` (bitline loads 
 
 You need the tools of the `chip` machine image: ngspice 45 with its `d_cosim` code model, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Magic, Netgen, KLayout with its Python module, Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-These two commands do all the set-up (Python packages from `requirements.txt`, the array GDS, its extraction, the array netlist and the tester) on a fresh machine:
+These two commands do all the set-up (Python packages from `requirements.txt`, the GDS of the array and of the three periphery blocks, the array's extraction and netlist, and the tester) on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Builds everything from source, then runs `signoff run` whole on `signoff/tolfuse_array.toml` (the drawn array) and `signoff/tolfuse.toml` (the macro) |
+| `make signoff` | Builds everything from source, then runs `signoff run` whole on `signoff/tolfuse_array.toml` (the drawn array), `signoff/tolfuse_periphery.toml` (the drawn load, sense amplifier and reference) and `signoff/tolfuse.toml` (the macro) |
 | `make test` | Builds everything, then runs the project's own tests with pytest |
 
 Other targets:
@@ -86,6 +86,7 @@ Other targets:
 | `make threshold MODE=normal CORNER=ff` | Searches the blown-link resistance at which a normal read flips, on both sides |
 | `make threshold MODE=verify CORNER=ff` | Searches the blown-link resistance at which a verify read flips, on both sides |
 | `make array-gds` | Draws `build/gds/tolfuse_array.gds`, redraws `doc/array_layout.png`, and runs the analog sign-off (DRC, LVS, extraction, link resistance) |
+| `make periphery-gds` | Draws the load, the sense amplifier and the reference into `build/gds/`, redraws `doc/periphery_layout.png` with the three blocks beside the array, and runs their analog sign-off (DRC, LVS, extraction, one row each) |
 | `make netlist` | Writes `build/netlist/tolfuse_array.spice` from the extracted array |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 | `make seq-flow` | Runs the sequencer through the stock OpenROAD flow in `build/seq_flow` and prints its route violations and slack |
@@ -171,12 +172,12 @@ The whole CI therefore fits the 2-core machine with 1.4 minutes to spare. Agains
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a file: cell, array, row driver, PD driver, load, reference, sense amplifier, control, top level |
-| `layout/` | The array's drawing script on `klayout.db` and the script that draws `doc/array_layout.png` |
-| `benches/` | Plain ngspice benches, one per figure group, the bench link model and the electro-thermal neck model, the write-read tester, the model's block decks (`benches/model/`), the sequencer's bench and reset test, and block benches |
+| `layout/` | The drawing scripts on `klayout.db` of the array, the load, the sense amplifier and the reference, their shared module `drawing.py` (the kit's layers, cut arrays, a contacted MOS, taps), and the scripts that draw `doc/array_layout.png` and `doc/periphery_layout.png` |
+| `benches/` | Plain ngspice benches, one per figure group, the bench link model and the electro-thermal neck model, the write-read tester, the model's block decks (`benches/model/`), the sequencer's bench and reset test, block benches, and the drawn periphery's block benches (`benches/periphery/`) |
 | `rtl/` | The program-verify sequencer and the power-up reader in SystemVerilog |
 | `views/` | The macro's behavioural Verilog view, for simulation only |
 | `flow/` | The sequencer's and the reader's configurations and constraints for the stock OpenROAD flow, and the timing script |
 | `tolfuse/` | The array netlist script, the bench measurements, the read model and its characterisation with the parameter file it writes (`model_corners.json`), the trim-yield Monte Carlo, the sequencer's simulation and flow scripts, the datasheet generator, the crossing runs, the link head's spreading resistance and the bench time table |
-| `signoff/` | The two sign-off configurations, their locked limits and the list of open items |
+| `signoff/` | The three sign-off configurations (array, periphery, macro), the locked limits and the list of open items |
 | `doc/` | Datasheet with its generated table, curves and trim yield, design review, design notes, the crossing figures and the array picture |
 | `tests/` | Tests of the scripts, their cases and the planted faults |
