@@ -1,4 +1,6 @@
 # Layout helpers: layers, cuts and a contacted MOS
+import os
+
 import klayout.db as db
 
 # GDS layers (cifinput of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech)
@@ -117,6 +119,11 @@ def poly_contact(draw, x, y, met1=True):
         draw.rect("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def via(draw, x, y):
+    """One met1-to-met2 via centred at (x, y); the caller draws the metal round it."""
+    draw.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
 def via_stack(draw, x1, y1, x2, y2, top="met2"):
     """Vias from met1 up to top inside a box, with the metal of every level."""
     levels = ["met1", "met2", "met3", "met4"]
@@ -202,3 +209,11 @@ def tap(draw, x1, y1, x2, y2, kind="p"):
     draw.rect("li", x1, y1, x2, y2)
     draw.cuts("mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
     draw.rect("met1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+
+
+def write_gds(layout, top, output):
+    """Write a block's GDS and print its size."""
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    layout.write(output)
+    bbox = top.dbbox()
+    print(f"layout: wrote {output}, {bbox.width():.2f} by {bbox.height():.2f} um")

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import CUTS, LAYERS, Drawing, Mirrored, box, grid  # noqa: E402
+from drawing import CUTS, LAYERS, Drawing, Mirrored, box, grid, write_gds  # noqa: E402
 
 # Cell and array
 ROWS = 4
@@ -429,10 +429,7 @@ def main():
     args = parser.parse_args()
 
     layout, top = build()
-    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    layout.write(args.output)
-    bbox = top.bbox()
-    print(f"layout: wrote {args.output}, {bbox.width() / 1000:.2f} by {bbox.height() / 1000:.2f} um")
+    write_gds(layout, top, args.output)
     for name, value in wire_resistance().items():
         print(f"layout: {name} = {value:.2f}")
     return 0

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import SOURCE_DRAIN, Drawing, Mirrored, mos, tap  # noqa: E402
+from drawing import SOURCE_DRAIN, Drawing, Mirrored, mos, tap, via, write_gds  # noqa: E402
 from tolfuse_array import BL_X, CELL_WIDTH, HALF  # noqa: E402
 
 # Strip: one array column wide, the BL side left of the centre line
@@ -48,10 +48,6 @@ SUBSTRATE_TAP_X = (1.2, WIDTH - 1.2)
 
 PORTS = ["BL", "BLB", "LOADS_B", "LW1_B", "LW0_B", "DIS", "V2V", "VSS"]
 
-
-def via(draw, x, y):
-    """One via centred at (x, y); the caller draws the met1 and met2 round it."""
-    draw.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
 def build(layout=None):
@@ -126,10 +122,7 @@ def main():
 
     print("layout: drawing tolfuse_load")
     layout, top, _ = build()
-    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    layout.write(args.output)
-    bbox = top.bbox()
-    print(f"layout: wrote {args.output}, {bbox.width() / 1000:.2f} by {bbox.height() / 1000:.2f} um")
+    write_gds(layout, top, args.output)
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, box, mos, tap  # noqa: E402
+from drawing import Drawing, box, mos, tap, via, write_gds  # noqa: E402
 
 # prBoundary, which the shared layer table lacks
 BOUNDARY = (235, 4)
@@ -93,10 +93,6 @@ def draw_resistor(draw, x):
         heads.append(metal)
     return heads
 
-
-def via(draw, x, y):
-    """A via from met1 to met2 centred at (x, y)."""
-    draw.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
 def build(layout=None):
@@ -262,10 +258,7 @@ def main():
     args = parser.parse_args()
 
     layout, top = build()
-    os.makedirs(os.path.dirname(args.output) or ".", exist_ok=True)
-    layout.write(args.output)
-    bbox = top.bbox()
-    print(f"layout: wrote {args.output}, {bbox.width() / 1000:.2f} by {bbox.height() / 1000:.2f} um")
+    write_gds(layout, top, args.output)
     return 0
 
 

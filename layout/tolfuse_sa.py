@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, grid, mos, poly_contact, tap  # noqa: E402
+from drawing import Drawing, grid, mos, poly_contact, tap, via, write_gds  # noqa: E402
 
 # Strip: one array column wide. Shapes are placed with the top edge at y = 0 and
 # the strip is moved up by its height at the end, so its bounding box starts at 0.
@@ -117,7 +117,7 @@ class Strip:
         self.draw.rect(layer, x1, y1, x2, y2)
 
     def via1(self, x, y):
-        self.rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        via(self.draw, x, y)
         self.rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.rect("met2", x - 0.13, y - 0.19, x + 0.13, y + 0.19)
 
@@ -663,10 +663,7 @@ def main():
     args = parser.parse_args()
     print("layout: drawing tolfuse_sa")
     layout, cell = build()
-    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
-    layout.write(args.output)
-    box = cell.dbbox()
-    print(f"layout: wrote {args.output}, {box.width():.2f} by {box.height():.2f} um")
+    write_gds(layout, cell, args.output)
 
 
 if __name__ == "__main__":
