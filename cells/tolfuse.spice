@@ -47,16 +47,14 @@ Xref REF REFRET LOADREF_B LOADMARGIN_B LEG5 LEG67 V2V VSS tolfuse_ref
 * SL rows and the VSS grid keep their resistance here. Values come from the drawn
 * widths at the kit's highest sheet and 125 C (wire_resistance() in
 * layout/tolfuse_array.py): an SL row end to end, and the worst cell to the VSS spines.
-* The load and sense amplifier strips abut the array, so BL and BLB run straight on
-* from its extraction into theirs.
+* The periphery's short straps to the array edge are not estimated; they add a few fF
+* to nets that carry 20 to 100 fF in the extraction.
 Rsl0 SLD0 SL0 3.99
 Rsl1 SLD1 SL1 3.99
 Rsl2 SLD2 SL2 3.99
 Rsl3 SLD3 SL3 3.99
 Rvss VSSA VSS 1.22
 
-* reference strap
-* The strips' REF bus and the reference are drawn and extracted. The strap between the
-* last strip and the reference's REF port, about 16 um of met3, is not drawn yet.
-Cref REF VSS 2f
+* reference wire
+Cref REF VSS 20f
 .ends tolfuse

@@ -250,7 +250,8 @@ The landed macro (drawn array, model, sequencer, datasheet) was reviewed by read
 cells, benches, layout script and documents, by a clean-clone CI run pinned to two cores
 and by short runs of the whole macro outside CI. The later steps of the plan (a link
 that can blow, the verify margin and power-up reader, the drawn periphery) were reviewed
-by hand. Case 34 belongs to the drawn periphery and is not built yet.
+by hand. Case 34 belongs to the drawn top level, whose whole extraction the benches would
+simulate, and is not built yet.
 
 .. list-table::
    :header-rows: 1

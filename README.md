@@ -30,6 +30,18 @@ Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-24 at 
 
 Each link is a res_generic_po dogbone: a neck 1.1 um wide and 1.90 um long under the resistor marker, between two heads 6.0 um wide with 17 by 5 contacts, with no li or metal within 1 um of the neck. The cell pitch is 24.9 by 13.4 um, and the drawn array, with its dummy ring, spines and tap ring, is 219.7 by 77.9 um (17,121 um2 in sign-off's figure). Its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads between 121.98 ohm (ff, -40 C) and 197.44 ohm (ss, 125 C). The link bench adds to each head the 0.40 squares by which current spreading out of the neck exceeds the ladder of contact rows, solved in `tolfuse/head_spreading.py`. The picture is `doc/array_layout.png`.
 
+The column's bitline load (24.9 by 14.1 um) and sense amplifier (24.9 by 30.05 um) are drawn at the array's column pitch and abut below each column, the load above its sense amplifier, so BL and BLB run straight down from the array on met2. The load's strong and weak pairs mirror about the column's centre as the cell does. The sense amplifier's input pair is ten fingers of 3 um on one diffusion in the order dummy, INP, INP, four INN, INP, INP, dummy, so both devices have their centroid on the centre line, and its two hold capacitors sit side by side on one MIM bottom plate. The reference (58.6 by 61.6 um) sits at the end of the row of strips. Its eight leg PMOS are drawn as the column's BL-side weak load, in the same orientation, and its ten res_high_po_1p41 (eight legs with a dummy at each end) lie side by side with the 13 by 13 um MIM beside them. The drawn array with its column strips is 219.7 by 122.1 um (26,821 um2), against the reference paper's macro of 228.5 by 105.4 um (24,084 um2), which also holds its drivers and control; with the reference beside the strips the drawn blocks span 280.3 by 139.6 um. The control block and the row and PD drivers are not drawn yet, so the macro's own area is not known. `layout/plot_periphery.py` places the four GDS files and gives these sizes, and its picture is `doc/periphery_layout.png`.
+
+The periphery's own sign-off (`signoff/tolfuse_periphery.toml`, the five locked corners copied unchanged) ended `SIGNOFF PASS` in the same run: zero DRC errors in the kit's KLayout deck and in Magic and an LVS match for each of the three blocks, and one project row on each block alone from its block bench on its extraction.
+
+| Row (project's own, extracted block) | Limit | Figure |
+|---|---|---|
+| Strong load current into BL and into BLB at a bitline of 0.1 V, ff (`benches/periphery/load.sp`) | at most 200 uA | 164.3 uA |
+| Latch input offset in a verify read, sigma of ten fixed-seed mismatch samples at tt (`benches/periphery/sa.sp`) | at most 8 mV | 6.17 mV |
+| Equivalent leg of the reference at MSEL 00, REF at 0.25 V, every corner (`benches/periphery/ref.sp`) | 6.3 to 19.6 kohm | 8.09 (ff) to 13.55 (ss) kohm |
+
+The leg's limits follow from the specification's verify window of 5 to 15 kohm, since the threshold is the leg less a read NMOS of 1.3 to 4.6 kohm. The planted layout fault `tests/faults/sa_inn_plate_off.patch` (the INN hold capacitor's top plate left off INN) fails LVS.
+
 The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row was met at every corner and mismatch sample, MSEL held at 00 in every bench but the margin searches, and the four planted faults were caught. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the curves, the programming conditions, the production trim procedure and the predicted yield.
 
 | Row | Limit | tt | ss | ff | slown_cold | slowp_cold |
