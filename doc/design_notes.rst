@@ -466,6 +466,20 @@ Input pair dummies in every simulation
    and shorted, and LVS drops it. The schematic keeps the sense amplifier's devices as
    they were, and the offset sigma of the ten samples moved from 6.18 to 6.17 mV.
 
+Extracted periphery too slow for the two-core budget
+   Side by side at tt, ``read`` took 278 s on the extracted load, sense amplifier and
+   reference and 278 s on their schematics (scratch runs, 32.3 against 31.2 ns of
+   access time, the same link current), so the blocks were given their layouts in the
+   models configuration. In the two-core clean-clone run of 3acd3ee, though,
+   ``write_read`` took 77.2 minutes of run time against 64.3 in the run of 9b3734d,
+   its longest corner 17.1 minutes against 14.0, and ``normal_threshold`` 0.96 minutes a
+   run against 0.81, while ``read`` took 15.7 against 15.3.
+   The cause was not found in the time the run left. ``write_read`` spends most of its
+   timepoints in verify reads right after program pulses, where the extraction's
+   coupling between the latch's inputs and outputs and the wire on REF may hold the
+   step down. The blocks went back to their schematics in the models configuration and
+   the item stands in ``signoff/pending``.
+
 Spacing met while drawing the periphery
    Tap strips under 0.41 um left no room for a licon (now 0.42 to 0.5 um); separate
    nsdm boxes on the switch row came closer than 0.38 um (one implant now covers the

@@ -385,4 +385,10 @@ simulate, and is not built yet.
        clean-clone ``.ci/run`` of 9b3734d pinned to two cores ended in 98.6 minutes with
        ``SIGNOFF PASS`` for both configurations (198.7 minutes of run time, README), 1.4
        minutes inside the budget, so a drawn block can join the models configuration only
-       once time is found again.
+       once time is found again. The load, the sense amplifier and the reference were then drawn
+       and signed off alone in ``signoff/tolfuse_periphery.toml`` (about 20 s of a CI
+       run). A two-core clean-clone run of 3acd3ee with their extractions in the models
+       configuration took 77.2 minutes of run time in ``write_read`` against 64.3 on
+       their schematics and was on course for about 106 minutes of wall time, so the
+       blocks stay on their schematics there and the item stands in ``signoff/pending``
+       (``periphery_in_models``).

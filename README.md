@@ -26,7 +26,7 @@ The tester programs the macro through `tolfuse_seq`, a program-verify sequencer 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 2026-12-24 at commit 9b3734d (`make signoff`), pinned to two cores with `taskset -c 0,1`. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every transistor-level bench simulates it from that extraction with bench links. The other blocks are schematics with junction areas.
+The macro's figures below come from one clean-clone run of `.ci/run` on 2026-12-24 at commit 9b3734d (`make signoff`), pinned to two cores with `taskset -c 0,1`, and the clean-clone run of the present circuits at 7528f5f, on six cores, gave the same figures to the digits printed here. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every transistor-level bench of the macro simulates it from that extraction with bench links. The load, the sense amplifier and the reference are drawn too and are signed off on their own extractions in `signoff/tolfuse_periphery.toml`, but the macro's benches simulate them on their schematics, as they do the control block and the drivers. Each table says which.
 
 Each link is a res_generic_po dogbone: a neck 1.1 um wide and 1.90 um long under the resistor marker, between two heads 6.0 um wide with 17 by 5 contacts, with no li or metal within 1 um of the neck. The cell pitch is 24.9 by 13.4 um, and the drawn array, with its dummy ring, spines and tap ring, is 219.7 by 77.9 um (17,121 um2 in sign-off's figure). Its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads between 121.98 ohm (ff, -40 C) and 197.44 ohm (ss, 125 C). The link bench adds to each head the 0.40 squares by which current spreading out of the neck exceeds the ladder of contact rows, solved in `tolfuse/head_spreading.py`. The picture is `doc/array_layout.png`.
 
@@ -42,31 +42,44 @@ The periphery's own sign-off (`signoff/tolfuse_periphery.toml`, the five locked 
 
 The leg's limits follow from the specification's verify window of 5 to 15 kohm, since the threshold is the leg less a read NMOS of 1.3 to 4.6 kohm. The planted layout fault `tests/faults/sa_inn_plate_off.patch` (the INN hold capacitor's top plate left off INN) fails LVS.
 
+The models configuration simulates these three blocks on their schematics, because with their extractions the two-core CI ran past its budget (`periphery_in_models` in `signoff/pending`, run time below). That run, a clean clone of 3acd3ee pinned to two cores, gave the following figures on the extracted array and the extracted periphery before it was stopped. They differ from those on the schematic periphery mainly in access time, by the drawn wire on BL, BLB and the latch.
+
+| Row (run of 3acd3ee) | Limit | tt | ss | ff | slown_cold | slowp_cold | Simulated on |
+|---|---|---|---|---|---|---|---|
+| Pattern programmed and read back (write_read, wrong bits), 36 pulses at each corner | 0 | 0 | 0 | 0 | 0 | 0 | extracted array and extracted periphery |
+| Read errors | 0 | 0 | 0 | 0 | 0 | 0 | extracted array and extracted periphery |
+| Access time, RD to DOUT | at most 100 ns | 32.3 ns | 45.3 ns | 22.9 ns | 36.6 ns | 44.1 ns | extracted array and extracted periphery |
+| Peak intact-link current in a read | at most 250 uA | 92.7 uA | 61.4 uA | 145.2 uA | 76.7 uA | 47.7 uA | extracted array and extracted periphery |
+| Normal-read threshold against 200 ohm, both sides | at most 2 kohm | 0.21 | 0.21 | 0.21 | 0.21 | 0.21 | extracted array and extracted periphery |
+| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.33 | | | | | extracted array and extracted periphery |
+
+Scratch runs of that configuration by `signoff sim` gave, on the same extractions, a verify threshold of 9.80 to 10.00 kohm at ss (MSEL 00), model agreement of 0.64 % at tt (8.21 kohm from the model against 8.15 on the transistors) and margin-setting errors of 1.89, 0.98 and 0.99 % at tt, all within their limits.
+
 The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row was met at every corner and mismatch sample, MSEL held at 00 in every bench but the margin searches, and the four planted faults were caught. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the curves, the programming conditions, the production trim procedure and the predicted yield.
 
-| Row | Limit | tt | ss | ff | slown_cold | slowp_cold |
-|---|---|---|---|---|---|---|
-| Pattern programmed and read back (write_read, wrong bits, flags and pulse counts) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read errors, checkerboard and inverse, verify both sides and normal back to back | 0 | 0 | 0 | 0 | 0 | 0 |
-| Access time, RD to DOUT | at most 100 ns | 31.1 ns | 43.6 ns | 22.1 ns | 35.1 ns | 42.4 ns |
-| Peak intact-link current in a read | at most 250 uA | 92.8 uA | 61.6 uA | 146.6 uA | 77.4 uA | 48.9 uA |
-| Normal-read threshold against 200 ohm, both sides | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.20 | 0.21 |
-| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.35 | | | | 0.20 to 0.46 |
-| Verify threshold, DIN 1 and DIN 0, rest of row intact and blown, MSEL 00 | 5 to 15 kohm | 8.23 to 8.32 | 9.83 to 10.03 | 6.84 to 6.91 | 7.94 to 8.18 | 7.69 to 8.00 |
-| Verify threshold, 10 mismatch samples, four cases | 5 to 15 kohm | | 9.57 to 10.55 | 6.72 to 7.16 | | |
-| Program current into 200 ohm at 4.75 V | at least 10 mA | | 13.39 mA | | | |
-| Program current into 120 ohm at 5.25 V | at most 25 mA | | | 22.35 mA | | |
-| Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.19 mA | | | | |
-| Model against the transistors, verify threshold (model / transistors, kohm) | at most 15 % | 0.69 % (8.26 / 8.32) | 1.23 % (9.95 / 9.83) | 0.39 % (6.87 / 6.84) | 0.37 % (8.05 / 8.02) | 1.33 % (8.02 / 7.92) |
-| Peak link current, every supply order rising and falling (project row) | at most 250 uA | 50.5 uA | 24.2 uA | 130.4 uA | 119.9 uA | 45.9 uA |
-| Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 90 uA | 60 uA | 138 uA | 74 uA | 48 uA |
-| Addressed link, pulse with RD left high after a read of another address (project row) | at least 10 mA | 16.54 mA | 13.39 mA | 18.95 mA | 18.54 mA | 16.88 mA |
-| Every other link in that pulse, once SL has settled (project row) | at most 250 uA | 87 uA | 61 uA | 108 uA | 102 uA | 94 uA |
-| READY high after V2V and VCCD reach their levels, every supply order (project row) | at most 1000 ns | 298 ns | 543 ns | 149 ns | 395 ns | 421 ns |
-| Lowest V2V at which READY is high, supplies rising and falling (project row) | at least 0.7 V | 1.25 V | 0.95 V | 1.30 V | 1.35 V | 1.12 V |
-| Margin setting against k (R_D + R_rd) - R_rd, MSEL 01 / 10 / 11 (project rows) | at most 10 % | 1.76 / 0.98 / 0.99 % | | | | |
-| Hottest neck segment in a 1 us pulse at 5.25 V and -40 C (project row) | at least 1414 C | | | 1458 C | | |
-| The same at the corner's own program supply and temperature (stretch) | at least 1414 C | 1088 C | 808 C | 1458 C | 1347 C | 1081 C |
+| Row | Limit | tt | ss | ff | slown_cold | slowp_cold | Simulated on |
+|---|---|---|---|---|---|---|---|
+| Pattern programmed and read back (write_read, wrong bits, flags and pulse counts) | 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| Read errors, checkerboard and inverse, verify both sides and normal back to back | 0 | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
+| Access time, RD to DOUT | at most 100 ns | 31.1 ns | 43.6 ns | 22.1 ns | 35.1 ns | 42.4 ns | extracted array, schematic periphery |
+| Peak intact-link current in a read | at most 250 uA | 92.8 uA | 61.6 uA | 146.6 uA | 77.4 uA | 48.9 uA | extracted array, schematic periphery |
+| Normal-read threshold against 200 ohm, both sides | at most 2 kohm | 0.20 | 0.20 | 0.20 | 0.20 | 0.21 | extracted array, schematic periphery |
+| Normal threshold, 10 mismatch samples | at most 2 kohm | 0.20 to 0.35 | | | | 0.20 to 0.46 | extracted array, schematic periphery |
+| Verify threshold, DIN 1 and DIN 0, rest of row intact and blown, MSEL 00 | 5 to 15 kohm | 8.23 to 8.32 | 9.83 to 10.03 | 6.84 to 6.91 | 7.94 to 8.18 | 7.69 to 8.00 | extracted array, schematic periphery |
+| Verify threshold, 10 mismatch samples, four cases | 5 to 15 kohm | | 9.57 to 10.55 | 6.72 to 7.16 | | | extracted array, schematic periphery |
+| Program current into 200 ohm at 4.75 V | at least 10 mA | | 13.39 mA | | | | extracted array, schematic periphery |
+| Program current into 120 ohm at 5.25 V | at most 25 mA | | | 22.35 mA | | | extracted array, schematic periphery |
+| Total supply current, 20 ns read every 200 ns | at most 0.7 mA | 0.19 mA | | | | | extracted array, schematic periphery |
+| Model against the transistors, verify threshold (model / transistors, kohm) | at most 15 % | 0.69 % (8.26 / 8.32) | 1.23 % (9.95 / 9.83) | 0.39 % (6.87 / 6.84) | 0.37 % (8.05 / 8.02) | 1.33 % (8.02 / 7.92) | extracted array, schematic periphery |
+| Peak link current, every supply order rising and falling (project row) | at most 250 uA | 50.5 uA | 24.2 uA | 130.4 uA | 119.9 uA | 45.9 uA | extracted array, schematic periphery |
+| Peak link current, read 2 ns after PGM falls (project row) | at most 250 uA | 90 uA | 60 uA | 138 uA | 74 uA | 48 uA | extracted array, schematic periphery |
+| Addressed link, pulse with RD left high after a read of another address (project row) | at least 10 mA | 16.54 mA | 13.39 mA | 18.95 mA | 18.54 mA | 16.88 mA | extracted array, schematic periphery |
+| Every other link in that pulse, once SL has settled (project row) | at most 250 uA | 87 uA | 61 uA | 108 uA | 102 uA | 94 uA | extracted array, schematic periphery |
+| READY high after V2V and VCCD reach their levels, every supply order (project row) | at most 1000 ns | 298 ns | 543 ns | 149 ns | 395 ns | 421 ns | extracted array, schematic periphery |
+| Lowest V2V at which READY is high, supplies rising and falling (project row) | at least 0.7 V | 1.25 V | 0.95 V | 1.30 V | 1.35 V | 1.12 V | extracted array, schematic periphery |
+| Margin setting against k (R_D + R_rd) - R_rd, MSEL 01 / 10 / 11 (project rows) | at most 10 % | 1.76 / 0.98 / 0.99 % | | | | | extracted array, schematic periphery |
+| Hottest neck segment in a 1 us pulse at 5.25 V and -40 C (project row) | at least 1414 C | | | 1458 C | | | extracted array, schematic periphery |
+| The same at the corner's own program supply and temperature (stretch) | at least 1414 C | 1088 C | 808 C | 1458 C | 1347 C | 1081 C | extracted array, schematic periphery |
 
 A threshold printed as 0.20 kohm lies at the bottom of the searched range: the bit reads as blown as soon as its link is 2 % above its 200 ohm partner. The stretch goal, a verify threshold within 25 % of its typical value at every corner, is met at 21.8 % (ss). The model row compares `tolfuse/model.py`, fed by block simulations at the same corner with the bitline capacitance taken from the extracted array (237 to 295 fF with the hold capacitor), with the macro's own verify search.
 
@@ -157,6 +170,8 @@ In simulation every link of the array is the bench model in `benches/models/link
 | `array_links` | r_ohm | Analog configuration: every intact link of the extracted array with its two contact heads (each the spreading out of the neck, then a ladder of its contact rows), at the corner's temperature and at -40 and 125 C |
 
 ### Run time
+
+The present commit has not been timed as a whole on two cores. Its last two-core measurements are these. In a clean-clone run of 3acd3ee pinned to two cores, the set-up, the tests and the sign-off of the array and of the drawn periphery took 80 s together, of which the periphery's sign-off (DRC, LVS and extraction of three blocks, 16 block-bench runs and the planted fault) took 12 s. That run also simulated the periphery's extractions in the models configuration, which made `write_read` take 77.2 minutes of run time against 64.3 and put the run on course for about 106 minutes, so it was stopped after 72 minutes and the blocks went back to their schematics (`periphery_in_models` in `signoff/pending`). The models configuration now simulates the same circuits as in the run of 9b3734d below, apart from two dummy resistors in the reference with both ends on VSS, so the whole CI is expected at about 99 of the 100 minutes on two cores. The whole `.ci/run` of a clean clone of 7528f5f, whose circuits, benches and configurations are those of the present commit, ran on six cores (`taskset -c 2-7`, empty HOME, CI=true) in 2801 s, 46.7 minutes, with 246.4 minutes of run time: 294 tests passed and all three configurations ended `SIGNOFF PASS`, with the five planted faults of the macro and the periphery caught. Its first 16 minutes shared the machine with the two-core run of 3acd3ee. The table below is the last whole two-core run, of 9b3734d.
 
 The whole `.ci/run` of a clean clone of 9b3734d, pinned to two cores (`taskset -c 0,1`, so sign-off ran two simulations at a time), with an empty HOME and CI=true, ended after 5918 s, 98.6 minutes of wall time, against the 100 minutes allowed on a 2-core machine. The set-up, the tests and the array's sign-off took under a minute together, and the macro's sign-off 97.8 minutes, of which the planted faults took 4.8. No other simulation ran on the machine during the run. The table gives each bench's run time in that run, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section), and its share of the macro's 198.7 minutes of run time. Every ngspice run is one thread; `seq_flow` and `boot_flow` run the OpenROAD flow on two. The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` and `boot_bench` one each).
 
