@@ -478,7 +478,11 @@ Extracted periphery too slow for the two-core budget
    timepoints in verify reads right after program pulses, where the extraction's
    coupling between the latch's inputs and outputs and the wire on REF may hold the
    step down. The blocks went back to their schematics in the models configuration and
-   the item stands in ``signoff/pending``.
+   the item stands in ``signoff/pending``. Scratch runs of ``write_read`` at tt with one
+   block extracted at a time, four side by side on four cores, had reached bit 24 of 32
+   on the schematics after 13 minutes, bit 23 with the load or the reference extracted
+   and bit 21 with the sense amplifier extracted, so most of the slowdown is the sense
+   amplifier's (runs stopped there).
 
 Spacing met while drawing the periphery
    Tap strips under 0.41 um left no room for a licon (now 0.42 to 0.5 um); separate
