@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import tolfuse_array as array  # noqa: E402
 import tolfuse_load as load  # noqa: E402
 from drawing import LAYERS, box, grid  # noqa: E402
+from layout_shapes import labels, mirror, region  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "tolfuse_load.spice"
 DEVICE_LAYERS = ["nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "li", "mcon"]
@@ -22,24 +23,6 @@ DEVICE_LAYERS = ["nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm",
 def drawn():
     print("layout: drawing the load strip in memory")
     return load.build()
-
-
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-
-
-def labels(layout, cell):
-    """(layer, text, x, y) of every label, um."""
-    found = []
-    for name in ("met1", "met2", "met3", "met4"):
-        for shape in cell.shapes(layout.layer(*LAYERS[name + "_label"])).each():
-            text = shape.text
-            found.append((name, text.string, text.x * 0.001, text.y * 0.001))
-    return found
-
-
-def mirror(shapes):
-    return shapes.transformed(db.Trans(db.Trans.M90, db.Vector(grid(2 * load.CENTRE), 0)))
 
 
 def test_strip_is_one_column_wide(drawn):
@@ -102,14 +85,14 @@ def test_devices_mirror_about_the_centre(drawn):
     for name in DEVICE_LAYERS:
         shapes = region(layout, top, name)
         assert not shapes.is_empty()
-        assert (shapes ^ mirror(shapes)).is_empty(), f"{name} is not mirrored about x = {load.CENTRE}"
+        assert (shapes ^ mirror(shapes, load.CENTRE)).is_empty(), f"{name} is not mirrored about x = {load.CENTRE}"
 
 
 def test_mirror_check_sees_a_moved_shape(drawn):
     layout, top, _ = drawn
     shapes = region(layout, top, "diff")
     shapes.insert(box(2.0, 2.0, 2.5, 2.5))
-    assert not (shapes ^ mirror(shapes)).is_empty()
+    assert not (shapes ^ mirror(shapes, load.CENTRE)).is_empty()
 
 
 def test_weak_load_drain_faces_the_centre(drawn):

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import tolfuse_array as array  # noqa: E402
 import tolfuse_sa as sa  # noqa: E402
-from drawing import LAYERS, box, grid  # noqa: E402
+from drawing import box, grid  # noqa: E402
+from layout_shapes import labels, mirror, region  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "tolfuse_sa.spice"
 
@@ -23,24 +24,6 @@ def drawn():
     layout, top = sa.build()
     height = top.bbox().height() * 0.001
     return layout, top, height
-
-
-def region(layout, cell, layer):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-
-
-def labels(layout, cell):
-    """(layer, text, x, y) of every label, um."""
-    found = []
-    for name in ("met1", "met2", "met3", "met4"):
-        for shape in cell.shapes(layout.layer(*LAYERS[name + "_label"])).each():
-            text = shape.text
-            found.append((name, text.string, text.x * 0.001, text.y * 0.001))
-    return found
-
-
-def mirror(shapes):
-    return shapes.transformed(db.Trans(db.Trans.M90, db.Vector(grid(2 * sa.CENTRE), 0)))
 
 
 def test_strip_is_one_column_wide(drawn):
@@ -134,7 +117,7 @@ def test_latch_and_write_halves_mirror_about_the_centre(drawn):
     for name, shapes in (("diffusion", diff), ("gates", gates), ("taps", taps)):
         print(f"layout: {shapes.count()} {name} shapes in the latch window")
         assert not shapes.is_empty()
-        assert (shapes ^ mirror(shapes)).is_empty(), f"latch {name} not mirrored about x = {sa.CENTRE}"
+        assert (shapes ^ mirror(shapes, sa.CENTRE)).is_empty(), f"latch {name} not mirrored about x = {sa.CENTRE}"
 
 
 def test_thin_output_buffer_lies_outside_the_thick_oxide(drawn):
