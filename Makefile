@@ -24,8 +24,8 @@ netlist: $(NETLIST)
 $(GDS): layout/tolfuse_array.py layout/drawing.py
 	$(PYTHON) layout/tolfuse_array.py --output $@
 
-# drawn periphery blocks, one script each
-build/gds/tolfuse_%.gds: layout/tolfuse_%.py layout/drawing.py
+# drawn periphery blocks, one script each; the strips take the column pitch from the array script
+build/gds/tolfuse_%.gds: layout/tolfuse_%.py layout/drawing.py layout/tolfuse_array.py
 	$(PYTHON) layout/tolfuse_$*.py --output $@
 
 $(EXTRACTED): $(GDS) cells/tolfuse_array.spice cells/tolfuse_cell.spice signoff/tolfuse_array.toml
