@@ -11,7 +11,7 @@ NETLIST := build/netlist/tolfuse_array.spice
 PERIPHERY_GDS := build/gds/tolfuse_load.gds build/gds/tolfuse_sa.gds build/gds/tolfuse_ref.gds
 TESTER := build/sim/write_read_tester.vvp
 
-.PHONY: all setup netlist sim signoff test read threshold crossings characterise array-gds periphery-gds trim-yield seq-flow boot-flow datasheet clean check-corner check-mode
+.PHONY: all setup netlist sim signoff test read threshold crossings view-timing characterise array-gds periphery-gds trim-yield seq-flow boot-flow datasheet clean check-corner check-mode
 
 all: netlist sim
 
@@ -40,12 +40,13 @@ $(TESTER): benches/write_read_tester.sv rtl/tolfuse_seq.sv rtl/tolfuse_boot.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# sign-off, whole: the drawn array, the drawn periphery, then the macro; each runs even if
-# one before it fails
+# sign-off, whole: the drawn array, the drawn periphery, the view against the circuit,
+# then the macro; each runs even if one before it fails
 signoff: setup all $(PERIPHERY_GDS)
 	@status=0; \
 	signoff run signoff/tolfuse_array.toml || status=1; \
 	signoff run signoff/tolfuse_periphery.toml || status=1; \
+	signoff run signoff/tolfuse_view.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 
@@ -76,6 +77,12 @@ characterise: setup all
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: setup all
 	$(PYTHON) -m tolfuse.crossings
+
+# the view's timing against the circuit's at the five corners and the six crossings,
+# outside CI; the figures are in build/view_timing/spec/table.md
+VIEW_CORNERS := tt,ss,ff,slown_cold,slowp_cold,ss_cold,ff_hot_low,sf_hot,fs_hot,ss_res_low,ff_res_high
+view-timing: setup all $(PERIPHERY_GDS)
+	signoff sim signoff/tolfuse_view.toml view_timing --corner $(VIEW_CORNERS) --samples 0 -j 2 --out build/view_timing
 
 # drawn array: GDS, its picture in doc/, then the analog sign-off
 array-gds: setup $(GDS)
