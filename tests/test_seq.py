@@ -77,7 +77,7 @@ def test_strobe_order_known_answer(tmp_path):
 def test_view_timing_links_and_reads(tmp_path):
     steps = seq_sim.simulate([VIEW, CASES / "view_check.sv"], tmp_path, "view", "steps", "view_check")
     values = logged_values(tmp_path / "view.log")
-    assert steps == len(values) == 29
+    assert steps == len(values) == 32
 
     # Intact pairs of row 0 read the latch offsets that seed 1 draws.
     assert values["virgin_row0"] == "cb"
@@ -88,8 +88,8 @@ def test_view_timing_links_and_reads(tmp_path):
 
     # setup and hold at 19 and 21 ns, DOUT inside and after the access time
     assert values["dout_setup_19ns"] == "xx"
-    assert values["dout_at_39ns"] == "xx"
-    assert values["dout_at_46ns"] == normal(0x00)
+    assert values["dout_at_54ns"] == "xx"
+    assert values["dout_at_56ns"] == normal(0x00)
     assert values["dout_hold_19ns"] == "xx"
     assert values["dout_hold_21ns"] == normal(0x00)
     assert values["violations_timing"] == "2"
@@ -108,12 +108,16 @@ def test_view_timing_links_and_reads(tmp_path):
     assert (values["bit5"], values["bit6"]) == ("50000.0", "150.0")
     assert (values["bit7_first"], values["bit7_second"]) == ("150.0", "50000.0")
 
+    # a read raised 2 ns after PGM falls, valid 75 ns plus the access time after RD
+    assert values["dout_held_128ns"] == "xx"
+    assert values["dout_held_131ns"] == values["normal_row1"] != "xx"
+
     # strobes ignored, arming after PGM is seen low
     assert values["bit8"] == "150.0"
     assert values["ignored"] == "2"
     assert values["violations"] == "2"
-    assert values["pulses"] == "10"
-    assert values["reads"] == "11"
+    assert values["pulses"] == "11"
+    assert values["reads"] == "13"
     assert (values["late_ignored"], values["late_pulses"], values["late_bit0"]) == ("1", "1", "50000.0")
 
 

@@ -166,6 +166,15 @@ def test_figures_count_wrong_words_and_missing_edges():
     assert view_timing.figures(circuit, view, 70.0) == {"errors": 1 + 8 + 1 + 1}
 
 
+def test_view_holds_a_read_after_a_pulse(tmp_path):
+    reads = view_timing.view_reads(view_timing.run_view(tmp_path))
+    assert [word for _, word in reads] == list(view_timing.WORDS)
+    assert [delay for delay, _ in reads[:6]] == [55.0] * 6
+
+    # RD rises 2 ns after PGM falls, so the read starts 75 ns after RD
+    assert reads[6][0] == pytest.approx(75.0 + 55.0)
+
+
 def test_main_without_levels_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_VCCD", raising=False)
     monkeypatch.delenv("SIGNOFF_V2V", raising=False)

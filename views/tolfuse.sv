@@ -12,7 +12,9 @@ module tolfuse #(
     parameter real VERIFY_OHM = 8700.0,
     parameter real READ_NMOS_OHM = 2000.0,
     parameter real OUTPUT_HOLD_NS = 5.0,
-    parameter real ACCESS_NS = 45.0,
+    // slowest access and program recovery over the supply, temperature and process ranges
+    parameter real ACCESS_NS = 55.0,
+    parameter real RECOVERY_NS = 77.0,
     parameter real SETUP_NS = 20.0,
     parameter real HOLD_NS = 20.0,
     // control's power-on reset at tt, 500 ns at slowp_cold
@@ -50,6 +52,8 @@ module tolfuse #(
   real    last_strobe = -1.0e12;
   logic   last_strobe_pgm = 1'b0;
   logic   armed = 1'b0;
+  logic   pgm_high = 1'b0;
+  real    pgm_fall = -1.0e12;
   logic   reading = 1'b0;
 
   logic       pulse_on = 1'b0;
@@ -59,6 +63,7 @@ module tolfuse #(
   real        pulse_start;
 
   logic       read_known;
+  real        held_ns;
   logic [1:0] read_row;
   logic       read_din;
   logic       read_vfy;
@@ -214,10 +219,14 @@ module tolfuse #(
     DOUT = '0;
   end
 
-  // arm once PGM has been seen low
+  // arm once PGM has been seen low, and start the recovery when it falls from high
   always @(PGM) begin
-    if (PGM === 1'b0)
+    if (PGM === 1'b0) begin
       armed = 1'b1;
+      if (pgm_high)
+        pgm_fall = $realtime;
+    end
+    pgm_high = (PGM === 1'b1);
   end
 
   // take a program pulse
@@ -272,11 +281,15 @@ module tolfuse #(
                      !(VFY && $isunknown(MSEL));
 
         // Drive DOUT unknown from the output hold time to the access time, so that a
-        // sample taken too early shows.
+        // sample taken too early shows. A read raised within the recovery time after
+        // PGM falls starts only once it has run out, as the control block holds it.
+        held_ns = pgm_fall + RECOVERY_NS - $realtime;
+        if (held_ns < 0.0)
+          held_ns = 0.0;
         fork
           begin : read_timer
             #(OUTPUT_HOLD_NS) DOUT = 'x;
-            #(ACCESS_NS - OUTPUT_HOLD_NS);
+            #(held_ns + ACCESS_NS - OUTPUT_HOLD_NS);
             DOUT = read_known ? read_word(read_row, read_vfy, read_din, read_margin) : 'x;
             reading = 1'b0;
           end

@@ -23,15 +23,15 @@ module view_check;
     steps = steps + 1;
   endtask
 
-  // inputs 100 ns before RD, DOUT 46 ns after it
+  // inputs 100 ns before RD, DOUT 56 ns after it
   task automatic read(input string key, input logic [4:0] address, input logic data, input logic verify);
     a = address;
     din = data;
     vfy = verify;
     #100 rd = 1'b1;
     #20 rd = 1'b0;
-    #26 report(key, $sformatf("%h", dout));
-    #54;
+    #36 report(key, $sformatf("%h", dout));
+    #44;
   endtask
 
   task automatic pulse(input logic [4:0] address, input logic data, input real width);
@@ -57,23 +57,23 @@ module view_check;
     #90 a = 5'd3; din = 1'b1;
     #19 rd = 1'b1;
     #20 rd = 1'b0;
-    #26 report("dout_setup_19ns", $sformatf("%h", dout));
-    #135 a = 5'd0;
+    #36 report("dout_setup_19ns", $sformatf("%h", dout));
+    #125 a = 5'd0;
     #21 rd = 1'b1;
     #20 rd = 1'b0;
-    #19 report("dout_at_39ns", $sformatf("%h", dout));
-    #7 report("dout_at_46ns", $sformatf("%h", dout));
+    #34 report("dout_at_54ns", $sformatf("%h", dout));
+    #2 report("dout_at_56ns", $sformatf("%h", dout));
 
     // hold of 19 ns, then 21 ns
-    #133 rd = 1'b1;
+    #123 rd = 1'b1;
     #19 a = 5'd1;
     #1 rd = 1'b0;
-    #26 report("dout_hold_19ns", $sformatf("%h", dout));
-    #154 rd = 1'b1;
+    #36 report("dout_hold_19ns", $sformatf("%h", dout));
+    #144 rd = 1'b1;
     #20 rd = 1'b0;
     #1 a = 5'd2;
-    #25 report("dout_hold_21ns", $sformatf("%h", dout));
-    #54 report("violations_timing", $sformatf("%0d", macro.violations));
+    #35 report("dout_hold_21ns", $sformatf("%h", dout));
+    #44 report("violations_timing", $sformatf("%0d", macro.violations));
 
     // a link that blows at once
     pulse(5'd2, 1'b1, 2000.0);
@@ -107,6 +107,19 @@ module view_check;
     report("bit7_first", $sformatf("%0.1f", macro.link_ohm(7, 0)));
     pulse(5'd7, 1'b1, 500.0);
     report("bit7_second", $sformatf("%0.1f", macro.link_ohm(7, 0)));
+
+    // a read raised 2 ns after PGM falls starts once the recovery has run out
+    a = 5'd9;
+    din = 1'b1;
+    vfy = 1'b0;
+    #100 pgm = 1'b1;
+    #500 pgm = 1'b0;
+    #2 rd = 1'b1;
+    #20 rd = 1'b0;
+    #108 report("dout_held_128ns", $sformatf("%h", dout));
+    #3 report("dout_held_131ns", $sformatf("%h", dout));
+    #69;
+    read("normal_row1", 5'd9, 1'b1, 1'b0);
 
     // RD while PGM is high, PGM during a read
     a = 5'd8;
