@@ -13,7 +13,9 @@ cells. Programming is done once, on the tester, by the program-verify sequencer
 
 The macro is a hard block on the kit's 5 V devices. Its cell array is drawn and
 extracted, and every figure in this datasheet that comes from a transistor-level run
-was simulated with that extracted array and the other blocks as schematics.
+was simulated with that extracted array. The other blocks are schematics, except in
+the access and recovery figures over the supply, temperature and process ranges, which
+come from the drawn and extracted load, sense amplifier and reference.
 
 Ports and supplies
 ------------------
@@ -73,8 +75,8 @@ Ports and supplies
    * - READY
      - output
      - VCCD
-     - High while V2V is present and the control logic's power-on reset is over. The
-       macro takes RD and PGM only then
+     - High once V2V is above the brown-out trip, which lies below V2V's range, and the
+       control logic's power-on reset is over. The macro takes RD and PGM only then
 
 Bit k of the trim word is the cell at row k / 8, column k mod 8. In a normal read
 DOUT[c] is 1 when the BL-side link of cell c is blown, so a bit programmed with DIN 1
@@ -87,9 +89,12 @@ low with VCCD valid. A clamp holds every SL switch off and every PD line low whi
 is below about 1.2 V, and a V2V that drops during a program pulse ends the pulse. The
 power-on reset of the control logic lasts up to about 540 ns after V2V is up (ss), so
 the first read or program pulse must come at least 800 ns after the supplies are
-valid, as every bench applies it, or after READY has risen.
+valid, as every bench applies it, or after READY has risen with V2V within its range.
 
-READY tells the chip when the macro can be read. A brown-out detector on V2V clears
+READY rises at the brown-out trip, below V2V's range, so it does not show that V2V is
+within 1.8 to 2.2 V. On a slow V2V ramp READY can be high while V2V is still too low
+for the address latches to follow A, so the chip must start reads and pulses only once
+V2V is within its range. A brown-out detector on V2V clears
 the power-on reset whenever V2V drops below its trip, so every dip that upsets the
 control logic gives a full reset, and READY is low from the trip until that reset is
 over. READY leaves the V2V domain through a thick-oxide stage into a VCCD buffer, so it
@@ -123,8 +128,8 @@ Timing
 A, DIN and VFY are captured at the rising edge of RD or PGM, and need 20 ns of setup
 and 20 ns of hold around it. PGM acts on its rising edge only. PGM is ignored during a
 read, and RD is ignored while PGM is high. A read that starts within the recovery time
-after PGM falls is held back until the programmed row's SL is back at 0 V, and then
-runs as usual, so a read raised 2 ns after a pulse returns correct data later.
+after PGM falls is held back until the recovery time has run out, and then runs as
+usual, so a read raised 2 ns after a pulse returns correct data later.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +138,15 @@ runs as usual, so a read raised 2 ns after a pulse returns correct data later.
      - Value
    * - Setup and hold of A, DIN and VFY at the rising edge of RD or PGM
      - at least 20 ns
-   * - Access time, rising RD to valid DOUT, worst corner
-     - 43.6 ns at ss (at most 100 ns)
+   * - Access time, rising RD to valid DOUT, worst over the supply, temperature and
+       process ranges
+     - 51.3 ns at ss, -40 C, resistors high, VDD 2.7 V, V2V 1.8 V, VCCD 1.6 V, up to
+       52.2 ns with mismatch (at most 100 ns)
+   * - Access time at the slowest sign-off corner
+     - 43.6 ns at ss (45.3 ns with the drawn periphery)
+   * - Program recovery, PGM falling to RD
+     - at least 77 ns. A read raised sooner starts 77 ns after PGM falls, so its DOUT
+       is valid up to 77 ns plus the access time after PGM falls
    * - Read cycle, one read after another
      - 200 ns
    * - Program pulse, as the sequencer applies it
@@ -147,7 +159,24 @@ The sequencer runs on a 10 MHz clock. It sets A, DIN and VFY one clock (100 ns)
 before each rising edge of PGM or RD and holds them one clock after it, which leaves
 80 ns of margin on either side of the macro's 20 ns. RD is high for one clock, and
 the sequencer samples DOUT three clocks (300 ns) after RD rises, well after the worst
-access time.
+access time. It raises RD two clocks after PGM falls, after the program recovery.
+
+The access and recovery figures over the ranges come from the ``view_timing`` bench of
+``make view-timing`` at commit fa7cf33, on the whole macro with the drawn load, sense
+amplifier and reference extracted and the control block and drivers as schematics, at
+the five sign-off corners and six crossings. The slowest corner, ss at -40 C with
+resistors high, gave an access of 51.3 ns and a recovery of 76.8 ns, measured from PGM
+falling to the row's read enable rising. Three fixed-seed mismatch samples there gave
+up to 52.2 ns of access, and VDD at 5.5 V gave 76.9 ns of recovery (scratch runs of the
+same bench). The 43.6 ns at ss comes from the sign-off run of the table below, with the
+periphery as schematics.
+
+The behavioural view ``views/tolfuse.sv``, for simulating the chip's own logic, drives
+DOUT unknown from 5 ns after RD until 55 ns after it, and starts a read raised within
+77 ns after PGM falls only once those 77 ns have run out. A DOUT sampled before the
+circuit gives it therefore reads as unknown in the view. The rows ``view_access`` and
+``view_held_read`` of ``signoff/tolfuse_view.toml`` hold the view's DOUT-valid time at
+or after the circuit's at ss at 125 C and at -40 C.
 
 Electrical characteristics
 --------------------------
@@ -497,7 +526,8 @@ links cannot have changed and the trims must not move.
 At power-up the chip must:
 
 1. Bring up the supplies in any order, with the reader in reset until its clock runs.
-2. Release the reader, which waits for READY.
+2. Release the reader, and start any read or pulse, only once V2V is within its
+   range. The reader then waits for READY.
 3. Wait for VALID, then use ``trim_word`` if BLANK is low.
 4. Treat a set ``margin_mask`` bit as a drifted link. Its normal read is still
    correct, but the part has lost margin and can be logged or rejected.

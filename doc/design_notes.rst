@@ -927,6 +927,30 @@ Power-up reader
    are now compared with their escapes removed. Icarus refused a conditional between
    two enumerated values, which the reader writes as if and else.
 
+Behavioural view gave DOUT before the circuit
+   The view gave DOUT 45 ns after RD, set from the five sign-off corners on the
+   schematic periphery (43.6 ns at ss), and took a read raised 2 ns after PGM fell at
+   once. With the drawn load, sense amplifier and reference extracted, the circuit gave
+   DOUT 51.3 ns after RD at ss, -40 C with resistors high, and 123.4 ns after the RD of
+   a read that its program recovery held back (``view_timing``, ``make view-timing`` at
+   commit fa7cf33). The sequencer and the reader raise RD 200 ns after PGM falls and
+   sample DOUT 300 ns after RD, so ``seq_bench`` and ``boot_bench`` never sampled in
+   the gap, and no bench compared the view's timing with the transistors'. The view now
+   gives DOUT 55 ns after RD and starts a read raised within 77 ns of PGM falling only
+   then, above the circuit's worst of 52.2 ns (three mismatch samples at ss_cold) and
+   76.9 ns (VDD 5.5 V at ss_cold). Rows ``view_access`` and ``view_held_read`` in
+   ``signoff/tolfuse_view.toml`` hold it there at ss_cold and ss.
+
+READY on a slow V2V ramp
+   The datasheet let the first read come once READY had risen and its power-up steps
+   released the reader to wait for READY. READY rises at the brown-out trip, 1.1 to
+   1.5 V of V2V, below V2V's 1.8 V minimum, so on a slow V2V ramp a read can come while
+   the address latches cannot yet follow A. A whole-macro run at slowp_cold with V2V
+   rising at 18 mV/us, made outside this project's benches and not repeated here, read
+   row 3's data for row 2 with READY high and V2V at 1.374 V. The datasheet and README
+   now say that READY does not show V2V within its range, and the power-up steps start
+   reads and pulses only once it is. No bench ramps V2V slowly through reads.
+
 Read model
 ----------
 

@@ -250,8 +250,7 @@ The landed macro (drawn array, model, sequencer, datasheet) was reviewed by read
 cells, benches, layout script and documents, by a clean-clone CI run pinned to two cores
 and by short runs of the whole macro outside CI. The later steps of the plan (a link
 that can blow, the verify margin and power-up reader, the drawn periphery) were reviewed
-by hand. Case 34 belongs to the drawn top level, whose whole extraction the benches would
-simulate, and is not built yet.
+by hand.
 
 .. list-table::
    :header-rows: 1
@@ -392,3 +391,28 @@ simulate, and is not built yet.
        their schematics and was on course for about 106 minutes of wall time, so the
        blocks stay on their schematics there and the item stands in ``signoff/pending``
        (``periphery_in_models``).
+
+Review of the behavioural view and the timing documents
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 34
+     - The view's DOUT came before the circuit's: 45 ns against 51.3 ns, and no program
+       recovery.
+     - moderate
+     - The view takes 55 ns and holds reads for 77 ns after PGM falls.
+     - ``view_access``, ``view_held_read``: met, extracted periphery.
+   * - 35
+     - READY rises below V2V's range, yet the datasheet let reads start on READY.
+     - moderate
+     - Reads and pulses start only with V2V within its range.
+     - Datasheet and README, read only. No bench.
+

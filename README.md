@@ -55,6 +55,24 @@ The models configuration simulates these three blocks on their schematics, becau
 
 Scratch runs of that configuration by `signoff sim` gave, on the same extractions, a verify threshold of 9.80 to 10.00 kohm at ss (MSEL 00), model agreement of 0.64 % at tt (8.21 kohm from the model against 8.15 on the transistors) and margin-setting errors of 1.89, 0.98 and 0.99 % at tt, all within their limits.
 
+The behavioural view `views/tolfuse.sv` is held to the circuit in `signoff/tolfuse_view.toml`, a models configuration of the whole macro with the drawn load, sense amplifier and reference simulated from their extractions, the array from its netlist, and the control block and drivers as schematics. Its bench `view_timing` makes five plain reads at the read supply and a read raised 2 ns after a 600 ns pulse at the program supply, runs the view in Icarus with the same inputs, and prints each one's DOUT-valid time (the last DOUT edge after RD). `make view-timing` ran it at the five corners and the six crossing corners at commit fa7cf33 (extracted load, sense amplifier and reference):
+
+| Corner | Access, RD to DOUT | Read raised 2 ns after PGM falls, RD to DOUT | Program recovery, PGM falling to RDROW rising |
+|---|---|---|---|
+| tt | 32.2 ns | 78.5 ns | 49.4 ns |
+| ss | 45.3 ns | 101.4 ns | 61.2 ns |
+| ff | 22.8 ns | 58.3 ns | 37.6 ns |
+| slown_cold | 36.6 ns | 82.7 ns | 50.5 ns |
+| slowp_cold | 44.0 ns | 103.6 ns | 63.8 ns |
+| ss_cold | 51.3 ns | 123.4 ns | 76.8 ns |
+| ff_hot_low | 28.7 ns | 63.3 ns | 38.6 ns |
+| sf_hot | 39.4 ns | 95.8 ns | 59.7 ns |
+| fs_hot | 33.7 ns | 71.4 ns | 42.3 ns |
+| ss_res_low | 33.9 ns | 70.3 ns | 43.5 ns |
+| ff_res_high | 33.3 ns | 93.0 ns | 61.3 ns |
+
+Scratch runs of the same bench at ss_cold gave up to 52.2 ns of access over three fixed-seed mismatch samples, and 76.9 ns of recovery with VDD at 5.5 V. The view gives DOUT 55 ns after RD and starts a read raised within 77 ns after PGM falls only once those 77 ns have run out, so its held read is valid 130 ns after an RD raised 2 ns after PGM falls. The configuration's rows run at ss_cold and ss, the two slowest: `view_access` (the view's DOUT-valid time less the circuit's slowest plain read, at least 0 ns), `view_held_read` (the same for the held read) and `view_timing_reads` (no wrong DOUT bit in the circuit or the view). Its own run on this tree ended `SIGNOFF PASS`, with margins of 3.7 ns and 6.6 ns at ss_cold and 9.7 ns and 28.6 ns at ss.
+
 The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row was met at every corner and mismatch sample, MSEL held at 00 in every bench but the margin searches, and the four planted faults were caught. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the curves, the programming conditions, the production trim procedure and the predicted yield.
 
 | Row | Limit | tt | ss | ff | slown_cold | slowp_cold | Simulated on |
@@ -99,7 +117,7 @@ These two commands do all the set-up (Python packages from `requirements.txt`, t
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Builds everything from source, then runs `signoff run` whole on `signoff/tolfuse_array.toml` (the drawn array), `signoff/tolfuse_periphery.toml` (the drawn load, sense amplifier and reference) and `signoff/tolfuse.toml` (the macro) |
+| `make signoff` | Builds everything from source, then runs `signoff run` whole on `signoff/tolfuse_array.toml` (the drawn array), `signoff/tolfuse_periphery.toml` (the drawn load, sense amplifier and reference), `signoff/tolfuse_view.toml` (the behavioural view against the circuit) and `signoff/tolfuse.toml` (the macro) |
 | `make test` | Builds everything, then runs the project's own tests with pytest |
 
 Other targets:
@@ -113,6 +131,7 @@ Other targets:
 | `make array-gds` | Draws `build/gds/tolfuse_array.gds`, redraws `doc/array_layout.png`, and runs the analog sign-off (DRC, LVS, extraction, link resistance) |
 | `make periphery-gds` | Draws the load, the sense amplifier and the reference into `build/gds/`, redraws `doc/periphery_layout.png` with the three blocks beside the array, and runs their analog sign-off (DRC, LVS, extraction, one row each) |
 | `make netlist` | Writes `build/netlist/tolfuse_array.spice` from the extracted array |
+| `make view-timing` | Runs the `view_timing` bench at the five corners and the six crossing corners in `build/view_timing`, with the drawn load, sense amplifier and reference extracted |
 | `make crossings` | Runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 | `make seq-flow` | Runs the sequencer through the stock OpenROAD flow in `build/seq_flow` and prints its route violations and slack |
 | `make boot-flow` | The same for the power-up reader, in `build/boot_flow` |
@@ -139,9 +158,9 @@ Corners are `tt`, `ss`, `ff`, `slown_cold` and `slowp_cold`, as locked in `signo
 | VFY | input | VCCD | 1 makes the read a verify read |
 | MSEL[1:0] | input | VCCD | Verify margin: 00 the specification's verify read (8 reference loads, 8 legs), 01 drift check (6 loads, 8 legs), 10 and 11 tighter verify (8 loads with 6 or 5 legs) |
 | DOUT[7:0] | output | VCCD | Read data of the 8 columns, held until the next read |
-| READY | output | VCCD | High while V2V is present and the control logic's power-on reset is over; the macro takes RD and PGM only then |
+| READY | output | VCCD | High once V2V is above the brown-out trip and the control logic's power-on reset is over; the macro takes RD and PGM only then. The trip lies below V2V's range, so READY does not show that V2V is within 1.8 to 2.2 V |
 
-A, DIN, VFY and MSEL are captured at the rising edge of RD or PGM and need 20 ns of setup and hold. PGM acts on its rising edge only: programming is disarmed at power-up and while VCCD is below its valid level, and arms once PGM has been seen low with VCCD valid. PGM is ignored during a read, and RD while PGM is high. A read that starts within the recovery time after PGM falls is held until the programmed row's SL is back at 0 V. The latches close for the read itself, not for the RD pin, so an RD left high after its read does not hold an old address for the next PGM edge. In a normal read DOUT[c] is 1 when the BL-side link of cell c is blown. In a verify read DOUT[c] is 1 when the link that DIN selects is above the verify threshold.
+A, DIN, VFY and MSEL are captured at the rising edge of RD or PGM and need 20 ns of setup and hold. PGM acts on its rising edge only: programming is disarmed at power-up and while VCCD is below its valid level, and arms once PGM has been seen low with VCCD valid. PGM is ignored during a read, and RD while PGM is high. A read that starts within the recovery time (77 ns) after PGM falls is held until the recovery time has run out, so its DOUT is valid up to 77 ns plus the access time after PGM falls. The latches close for the read itself, not for the RD pin, so an RD left high after its read does not hold an old address for the next PGM edge. In a normal read DOUT[c] is 1 when the BL-side link of cell c is blown. In a verify read DOUT[c] is 1 when the link that DIN selects is above the verify threshold.
 
 ## Benches
 
@@ -167,6 +186,7 @@ In simulation every link of the array is the bench model in `benches/models/link
 | `boot_reset` | unknown_outputs | Outputs of the reader that are unknown after reset, on the RTL and on its Yosys netlist |
 | `boot_flow` | route_violations, setup and hold slack | The reader through the same stock flow as the sequencer, as a design of its own |
 | `seq_flow` | route_violations, setup and hold slack | The kit's stock OpenROAD flow on sky130_fd_sc_hd, then OpenSTA on the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, one at a time, with a 5 % derate |
+| `view_timing` | errors, t_access_ns, t_held_ns, t_recovery_ns, access_margin_ns, held_margin_ns | View configuration: plain reads of rows 0 and 1 of a checkerboard at the read supply, each changing every DOUT, then VDD up to the program supply, a 600 ns pulse into r0c0's BL link and a normal read raised 2 ns after PGM falls. `tolfuse/view_timing.py` times each read's last DOUT edge and the recovery from PGM falling to RDROW0 rising, runs `benches/view_timing.sv` around the view in Icarus, and prints the view's DOUT-valid time less the circuit's |
 | `array_links` | r_ohm | Analog configuration: every intact link of the extracted array with its two contact heads (each the spreading out of the neck, then a ladder of its contact rows), at the corner's temperature and at -40 and 125 C |
 
 ### Run time
@@ -202,9 +222,9 @@ The whole CI therefore fits the 2-core machine with 1.4 minutes to spare. Agains
 | `layout/` | The drawing scripts on `klayout.db` of the array, the load, the sense amplifier and the reference, their shared module `drawing.py` (the kit's layers, cut arrays, a contacted MOS, taps), and the scripts that draw `doc/array_layout.png` and `doc/periphery_layout.png` |
 | `benches/` | Plain ngspice benches, one per figure group, the bench link model and the electro-thermal neck model, the write-read tester, the model's block decks (`benches/model/`), the sequencer's bench and reset test, block benches, and the drawn periphery's block benches (`benches/periphery/`) |
 | `rtl/` | The program-verify sequencer and the power-up reader in SystemVerilog |
-| `views/` | The macro's behavioural Verilog view, for simulation only |
+| `views/` | The macro's behavioural Verilog view, for simulation only. It gives DOUT 55 ns after RD and holds a read raised within 77 ns after PGM falls until then |
 | `flow/` | The sequencer's and the reader's configurations and constraints for the stock OpenROAD flow, and the timing script |
-| `tolfuse/` | The array netlist script, the bench measurements, the read model and its characterisation with the parameter file it writes (`model_corners.json`), the trim-yield Monte Carlo, the sequencer's simulation and flow scripts, the datasheet generator, the crossing runs, the link head's spreading resistance and the bench time table |
-| `signoff/` | The three sign-off configurations (array, periphery, macro), the locked limits and the list of open items |
+| `tolfuse/` | The array netlist script, the bench measurements, the read model and its characterisation with the parameter file it writes (`model_corners.json`), the trim-yield Monte Carlo, the sequencer's simulation and flow scripts, the datasheet generator, the crossing runs, the view-against-circuit timing measurement, the link head's spreading resistance and the bench time table |
+| `signoff/` | The four sign-off configurations (array, periphery, view against the circuit, macro), the locked limits and the list of open items |
 | `doc/` | Datasheet with its generated table, curves and trim yield, design review, design notes, the crossing figures and the array picture |
 | `tests/` | Tests of the scripts, their cases and the planted faults |
