@@ -390,7 +390,9 @@ by hand.
        configuration took 77.2 minutes of run time in ``write_read`` against 64.3 on
        their schematics and was on course for about 106 minutes of wall time, so the
        blocks stay on their schematics there and the item stands in ``signoff/pending``
-       (``periphery_in_models``).
+       (``periphery_in_models``). The clean-clone run of a7d57ee, with the view
+       configuration added, took 106.4 minutes on two cores, of which the view
+       configuration took 1.9 (``ci_two_core_wall``, open).
 
 Review of the behavioural view and the timing documents
 -------------------------------------------------------

@@ -26,7 +26,7 @@ The tester programs the macro through `tolfuse_seq`, a program-verify sequencer 
 
 ## Results
 
-The macro's figures below come from one clean-clone run of `.ci/run` on 2026-12-24 at commit 9b3734d (`make signoff`), pinned to two cores with `taskset -c 0,1`, and the clean-clone run of the present circuits at 7528f5f, on six cores, gave the same figures to the digits printed here. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every transistor-level bench of the macro simulates it from that extraction with bench links. The load, the sense amplifier and the reference are drawn too and are signed off on their own extractions in `signoff/tolfuse_periphery.toml`, but the macro's benches simulate them on their schematics, as they do the control block and the drivers. Each table says which.
+The macro's figures below come from one clean-clone run of `.ci/run` on 2026-12-24 at commit 9b3734d (`make signoff`), pinned to two cores with `taskset -c 0,1`, and the two-core clean-clone run of the present circuits at a7d57ee on 2026-12-25 gave the same figures to the digits printed here. The cell array is drawn and extracted (capacitance only, with the drawn SL and VSS resistance kept as lumped resistors in the top level), and every transistor-level bench of the macro simulates it from that extraction with bench links. The load, the sense amplifier and the reference are drawn too and are signed off on their own extractions in `signoff/tolfuse_periphery.toml`, but the macro's benches simulate them on their schematics, as they do the control block and the drivers. Only the view configuration below simulates their extractions in the whole macro. Each table says which.
 
 Each link is a res_generic_po dogbone: a neck 1.1 um wide and 1.90 um long under the resistor marker, between two heads 6.0 um wide with 17 by 5 contacts, with no li or metal within 1 um of the neck. The cell pitch is 24.9 by 13.4 um, and the drawn array, with its dummy ring, spines and tap ring, is 219.7 by 77.9 um (17,121 um2 in sign-off's figure). Its own sign-off (`signoff/tolfuse_array.toml`) ended `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, and every intact link with its contact heads between 121.98 ohm (ff, -40 C) and 197.44 ohm (ss, 125 C). The link bench adds to each head the 0.40 squares by which current spreading out of the neck exceeds the ladder of contact rows, solved in `tolfuse/head_spreading.py`. The picture is `doc/array_layout.png`.
 
@@ -71,7 +71,7 @@ The behavioural view `views/tolfuse.sv` is held to the circuit in `signoff/tolfu
 | ss_res_low | 33.9 ns | 70.3 ns | 43.5 ns |
 | ff_res_high | 33.3 ns | 93.0 ns | 61.3 ns |
 
-Scratch runs of the same bench at ss_cold gave up to 52.2 ns of access over three fixed-seed mismatch samples, and 76.9 ns of recovery with VDD at 5.5 V. The view gives DOUT 55 ns after RD and starts a read raised within 77 ns after PGM falls only once those 77 ns have run out, so its held read is valid 130 ns after an RD raised 2 ns after PGM falls. The configuration's rows run at ss_cold and ss, the two slowest: `view_access` (the view's DOUT-valid time less the circuit's slowest plain read, at least 0 ns), `view_held_read` (the same for the held read) and `view_timing_reads` (no wrong DOUT bit in the circuit or the view). Its own run on this tree ended `SIGNOFF PASS`, with margins of 3.7 ns and 6.6 ns at ss_cold and 9.7 ns and 28.6 ns at ss.
+Scratch runs of the same bench at ss_cold gave up to 52.2 ns of access over three fixed-seed mismatch samples, and 76.9 ns of recovery with VDD at 5.5 V. The view gives DOUT 55 ns after RD and starts a read raised within 77 ns after PGM falls only once those 77 ns have run out, so its held read is valid 130 ns after an RD raised 2 ns after PGM falls. The configuration's rows run at ss_cold and ss, the two slowest: `view_access` (the view's DOUT-valid time less the circuit's slowest plain read, at least 0 ns), `view_held_read` (the same for the held read) and `view_timing_reads` (no wrong DOUT bit in the circuit or the view). In the two-core clean-clone run of a7d57ee it ended `SIGNOFF PASS`, with margins of 3.7 ns and 6.6 ns at ss_cold and 9.7 ns and 28.6 ns at ss.
 
 The macro's sign-off (`signoff/tolfuse.toml`) ended `SIGNOFF PASS`: every row was met at every corner and mismatch sample, MSEL held at 00 in every bench but the margin searches, and the four planted faults were caught. Sign-off prints the macro's rows as met "on the schematic" because it simulates a configured netlist; that netlist is the extracted array (see `extracted_array_in_models` in `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives every row with its minimum, typical and maximum, the curves, the programming conditions, the production trim procedure and the predicted yield.
 
@@ -164,7 +164,7 @@ A, DIN, VFY and MSEL are captured at the rising edge of RD or PGM and need 20 ns
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` on the whole macro: the array from its extraction, the other blocks as schematics. Supplies ramp up at the start of each run, and the first read or program pulse comes at 800 ns, after the control logic's power-on reset. Inputs are driven at VCCD levels through 200 ohm with 1 ns edges, V2V through 50 ohm, and every DOUT drives 20 fF.
+Every bench is a plain ngspice deck in `benches/` on the whole macro: the array from its extraction, the other blocks as schematics, except `view_timing`, which takes the load, the sense amplifier and the reference from their extractions. Supplies ramp up at the start of each run, and the first read or program pulse comes at 800 ns, after the control logic's power-on reset. Inputs are driven at VCCD levels through 200 ohm with 1 ns edges, V2V through 50 ohm, and every DOUT drives 20 fF.
 
 In simulation every link of the array is the bench model in `benches/models/link.spice`. `tolfuse/netlist.py` reads the flat extraction that `signoff extract` writes, places each extracted strip by what it connects (its SL row, the PD or PDB gate of its program NMOS, and the read NMOS to BL or BLB), leaves out the dummy strips with both ends on VSS, refuses a netlist with other than 64 placed links, and writes `build/netlist/tolfuse_array.spice` with every link replaced by the model. A link keeps its intact value `ri` until a current above `ib` has flowed through it for `tb` in all, then it takes its blown value `rb`. A pulse below `ib` leaves the link as it is, so a link blown only to a few kohm never blows further. The defaults are 150 ohm, 50 kohm, 5 mA and 1 us, and a bench sets any link's values with `.param` lines named by position (`ri_r2c6b` is the BLB-side link of row 2, column 6). The intact value is also the voltage of the link's source `Vset`, 1 V per kohm, so benches change it with `alter` (`alter v.xdut.xarray.xlink_r2c4a.vset dc = 8.2`) and parse the netlist once. The blow current and time are assumptions, because the kit has no model of a link blowing. The drawn link is a dogbone whose 1.1 by 1.90 um neck is unsilicided poly that opens only once it melts, so the `neck` bench pulses an electro-thermal model of the neck (`benches/models/link_thermal.spice`, 15 segments with the kit's sheet and temperature coefficient at the corner, cooled through the field oxide and into the heads) through the whole program path and prints its hottest segment's peak temperature. The model takes the place of one cell's two bench links, which are left open, through the array's hierarchical nets.
 
@@ -191,28 +191,26 @@ In simulation every link of the array is the bench model in `benches/models/link
 
 ### Run time
 
-The present commit has not been timed as a whole on two cores. Its last two-core measurements are these. In a clean-clone run of 3acd3ee pinned to two cores, the set-up, the tests and the sign-off of the array and of the drawn periphery took 80 s together, of which the periphery's sign-off (DRC, LVS and extraction of three blocks, 16 block-bench runs and the planted fault) took 12 s. That run also simulated the periphery's extractions in the models configuration, which made `write_read` take 77.2 minutes of run time against 64.3 and put the run on course for about 106 minutes, so it was stopped after 72 minutes and the blocks went back to their schematics (`periphery_in_models` in `signoff/pending`). The models configuration now simulates the same circuits as in the run of 9b3734d below, apart from two dummy resistors in the reference with both ends on VSS, so the whole CI is expected at about 99 of the 100 minutes on two cores. The whole `.ci/run` of a clean clone of 7528f5f, whose circuits, benches and configurations are those of the present commit, ran on six cores (`taskset -c 2-7`, empty HOME, CI=true) in 2801 s, 46.7 minutes, with 246.4 minutes of run time: 294 tests passed and all three configurations ended `SIGNOFF PASS`, with the five planted faults of the macro and the periphery caught. Its first 16 minutes shared the machine with the two-core run of 3acd3ee. The table below is the last whole two-core run, of 9b3734d.
+The whole `.ci/run` of a clean clone of a7d57ee, pinned to two cores (`taskset -c 0,1`, so sign-off ran two simulations at a time), with an empty HOME and CI=true, ended after 6385 s, 106.4 minutes of wall time, against the 100 minutes allowed on a 2-core machine, so the budget is missed (`ci_two_core_wall` in `signoff/pending`). The set-up, the tests and the sign-off of the array and of the periphery took 1.5 minutes, the view configuration 1.9 minutes (its two `view_timing` runs, 3.6 minutes of run time, longest 1.9), and the macro's sign-off 102.9 minutes, of which the planted faults took 5.9. No other simulation ran on the machine during the run. The commits after a7d57ee change only documents and `signoff/pending`. The table gives each bench's run time in the macro's sign-off, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section), and its share of the 209.8 minutes of run time. Every ngspice run is one thread; `seq_flow` and `boot_flow` run the OpenROAD flow on two. The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` and `boot_bench` one each).
 
-The whole `.ci/run` of a clean clone of 9b3734d, pinned to two cores (`taskset -c 0,1`, so sign-off ran two simulations at a time), with an empty HOME and CI=true, ended after 5918 s, 98.6 minutes of wall time, against the 100 minutes allowed on a 2-core machine. The set-up, the tests and the array's sign-off took under a minute together, and the macro's sign-off 97.8 minutes, of which the planted faults took 4.8. No other simulation ran on the machine during the run. The table gives each bench's run time in that run, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section), and its share of the macro's 198.7 minutes of run time. Every ngspice run is one thread; `seq_flow` and `boot_flow` run the OpenROAD flow on two. The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` and `boot_bench` one each).
+| Bench | Runs | Minutes of run time | Share | Longest run | In the run of 9b3734d |
+|---|---|---|---|---|---|
+| `write_read` | 5 | 75.8 | 36.1 % | 15.7 | 64.3 |
+| `verify_threshold` | 25 | 37.6 | 17.9 % | 2.6 | 42.5 |
+| `normal_threshold` | 25 | 21.7 | 10.3 % | 2.0 | 20.3 |
+| `power_up` | 5 | 20.7 | 9.9 % | 4.9 | 21.1 |
+| `model` | 10 | 15.9 | 7.6 % | 2.6 | 14.0 |
+| `read` | 5 | 15.0 | 7.1 % | 3.4 | 15.3 |
+| `program` | 12 | 12.1 | 5.8 % | 1.6 | 10.5 |
+| `boot_flow` | 1 | 3.0 | 1.4 % | 3.0 | 3.0 |
+| `neck` | 6 | 2.9 | 1.4 % | 0.5 | 2.6 |
+| `seq_flow` | 1 | 2.4 | 1.1 % | 2.4 | 2.0 |
+| `margins` | 1 | 1.9 | 0.9 % | 1.9 | 2.3 |
+| `supply` | 1 | 0.7 | 0.3 % | 0.7 | 0.9 |
+| `seq_reset`, `boot_reset`, `seq_bench`, `boot_bench` | 6 | 0.0 | 0.0 % | 0.0 | 0.0 |
+| all | 103 | 209.8 | | | 198.7 |
 
-| Bench | Runs | Minutes of run time | Share | Longest run |
-|---|---|---|---|---|
-| `write_read` | 5 | 64.3 | 32.4 % | 14.0 |
-| `verify_threshold` | 25 | 42.5 | 21.4 % | 2.2 |
-| `power_up` | 5 | 21.1 | 10.6 % | 4.5 |
-| `normal_threshold` | 25 | 20.3 | 10.2 % | 1.5 |
-| `read` | 5 | 15.3 | 7.7 % | 3.4 |
-| `model` | 10 | 14.0 | 7.0 % | 2.1 |
-| `program` | 12 | 10.5 | 5.3 % | 1.3 |
-| `boot_flow` | 1 | 3.0 | 1.5 % | 3.0 |
-| `neck` | 6 | 2.6 | 1.3 % | 0.5 |
-| `margins` | 1 | 2.3 | 1.2 % | 2.3 |
-| `seq_flow` | 1 | 2.0 | 1.0 % | 2.0 |
-| `supply` | 1 | 0.9 | 0.5 % | 0.9 |
-| `seq_reset`, `boot_reset`, `seq_bench`, `boot_bench` | 6 | 0.0 | 0.0 % | 0.0 |
-| all | 103 | 198.7 | | |
-
-The whole CI therefore fits the 2-core machine with 1.4 minutes to spare. Against the run of cf70d75 (197.5 minutes of run time), the margin searches, the reader's flow and its benches add 5.3 minutes, and moving the neck pulses out of `program` into `neck` saved about 7 (`program` 20.2 minutes there, `program` and `neck` 13.1 here). `verify_threshold` took 42.5 minutes against 32.7 in that run with the same searches (its figures at MSEL 00 moved by at most 0.16 kohm), so part of the run-time is the machine's and can vary by several minutes from run to run. The earlier aim of 100 CPU-minutes for the models configuration and 110 for the whole CI stays out of reach and stands open in `signoff/pending`, with the attempts recorded in the design notes. `write_read` takes about 13 minutes a corner, about 20 s for each of its 36 program-verify cycles, of which the two verify reads take most. At tt it reads back through the power-up reader, whose 12 reads replace the tester's 12. Every bench runs with ngspice's KLU solver at a pivot threshold of 0.1; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC (its verify thresholds at its own tolerances are in its header).
+The macro's circuits and benches are those of the run of 9b3734d, which ended after 98.6 minutes, apart from two dummy resistors of the reference with both ends on VSS. Its run time grew by 11.1 minutes, and `write_read` alone by 11.5, while `verify_threshold` fell by 4.9, so the run time of the same benches moves by several minutes from run to run and from machine to machine. Without the view configuration this run would still have taken about 104.5 minutes. The earlier aim of 100 CPU-minutes for the models configuration and 110 for the whole CI stays out of reach and stands open in `signoff/pending`, with the attempts recorded in the design notes. `write_read` takes about 15 minutes a corner, about 25 s for each of its 36 program-verify cycles, of which the two verify reads take most. At tt it reads back through the power-up reader, whose 12 reads replace the tester's 12. Every bench runs with ngspice's KLU solver at a pivot threshold of 0.1; `write_read` runs at a 100 fC charge tolerance and every other bench at 1 fC (its verify thresholds at its own tolerances are in its header).
 
 ## Files
 
@@ -222,7 +220,7 @@ The whole CI therefore fits the 2-core machine with 1.4 minutes to spare. Agains
 | `layout/` | The drawing scripts on `klayout.db` of the array, the load, the sense amplifier and the reference, their shared module `drawing.py` (the kit's layers, cut arrays, a contacted MOS, taps), and the scripts that draw `doc/array_layout.png` and `doc/periphery_layout.png` |
 | `benches/` | Plain ngspice benches, one per figure group, the bench link model and the electro-thermal neck model, the write-read tester, the model's block decks (`benches/model/`), the sequencer's bench and reset test, block benches, and the drawn periphery's block benches (`benches/periphery/`) |
 | `rtl/` | The program-verify sequencer and the power-up reader in SystemVerilog |
-| `views/` | The macro's behavioural Verilog view, for simulation only. It gives DOUT 55 ns after RD and holds a read raised within 77 ns after PGM falls until then |
+| `views/` | The macro's behavioural Verilog view, for simulation only |
 | `flow/` | The sequencer's and the reader's configurations and constraints for the stock OpenROAD flow, and the timing script |
 | `tolfuse/` | The array netlist script, the bench measurements, the read model and its characterisation with the parameter file it writes (`model_corners.json`), the trim-yield Monte Carlo, the sequencer's simulation and flow scripts, the datasheet generator, the crossing runs, the view-against-circuit timing measurement, the link head's spreading resistance and the bench time table |
 | `signoff/` | The four sign-off configurations (array, periphery, view against the circuit, macro), the locked limits and the list of open items |
