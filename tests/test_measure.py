@@ -4,19 +4,14 @@ import numpy as np
 import pytest
 
 from tolfuse import measure
+from waves import toggle
 
 VCCD = 1.8
 
 
 def ramp_wave(time, edges, rise=1e-9):
     """A 0/VCCD waveform that toggles at each edge time with a linear ramp."""
-    values = np.zeros_like(time)
-    level = 0.0
-    for edge in edges:
-        target = VCCD - level
-        values = np.where(time >= edge + rise, target, np.where(time > edge, level + (target - level) * (time - edge) / rise, values))
-        level = target
-    return values
+    return toggle(time, edges, VCCD, rise)
 
 
 def test_crossings_rising_and_falling():

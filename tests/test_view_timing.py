@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from tolfuse import view_timing
+from waves import toggle
 
 VCCD, V2V = 1.6, 1.8
 STEP = 0.1e-9
@@ -13,27 +14,15 @@ RD_EDGES = [800e-9, 1000e-9, 1200e-9, 1400e-9, 1600e-9, 1800e-9, 3202e-9]
 PGM_FALL = 3200e-9
 
 
-def wave(time, edges, high, start=0.0, rise=1e-9):
-    """A waveform that starts at start and toggles between 0 and high at each edge, with linear ramps."""
-    values = np.full_like(time, start)
-    level = start
-    for edge in edges:
-        target = high - level
-        ramp = level + (target - level) * (time - edge) / rise
-        values = np.where(time >= edge + rise, target, np.where(time > edge, ramp, values))
-        level = target
-    return values
-
-
 def pulses(time, starts, width, high):
-    return wave(time, [edge for start in starts for edge in (start, start + width)], high)
+    return toggle(time, [edge for start in starts for edge in (start, start + width)], high)
 
 
 def write_run(path, delays, words=view_timing.WORDS, recovery=70e-9, pgm_falls=(PGM_FALL,), columns=None):
     """Write a wrdata table of a bench run whose read k changes DOUT delays[k][bit] after its RD edge."""
     time = np.arange(0, 3400e-9, STEP)
     table = {"time": time, "v(rd)": pulses(time, RD_EDGES, 20e-9, VCCD),
-             "v(pgm)": wave(time, [2600e-9, *pgm_falls], VCCD),
+             "v(pgm)": toggle(time, [2600e-9, *pgm_falls], VCCD),
              "v(xdut.rdrow0)": pulses(time, [805e-9, 1605e-9, PGM_FALL + recovery], 60e-9, V2V)}
     for bit in range(8):
         level, edges = 0, []
@@ -41,7 +30,7 @@ def write_run(path, delays, words=view_timing.WORDS, recovery=70e-9, pgm_falls=(
             if (word >> bit) & 1 != level:
                 edges.append(RD_EDGES[index] + delays[index][bit])
                 level ^= 1
-        table[f"v(dout{bit})"] = wave(time, edges, VCCD)
+        table[f"v(dout{bit})"] = toggle(time, edges, VCCD)
     names = columns or list(table)
     lines = [" ".join(names)]
     lines += [" ".join(f"{table[name][row]:.6e}" for name in names) for row in range(0, len(time), 2)]
