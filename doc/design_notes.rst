@@ -951,6 +951,12 @@ READY on a slow V2V ramp
    now say that READY does not show V2V within its range, and the power-up steps start
    reads and pulses only once it is. No bench ramps V2V slowly through reads.
 
+View timing bench never armed the view
+   The first ``benches/view_timing.sv`` declared PGM with an initial value of 0. A
+   declaration's initial value gives no event, so the view never saw PGM low, ignored
+   the pulse as unarmed and took the read after it at once. The bench now sets its
+   inputs in its initial block and drops PGM from unknown to 0 at 1 ns.
+
 Read model
 ----------
 

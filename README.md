@@ -191,7 +191,7 @@ In simulation every link of the array is the bench model in `benches/models/link
 
 ### Run time
 
-The whole `.ci/run` of a clean clone of a7d57ee, pinned to two cores (`taskset -c 0,1`, so sign-off ran two simulations at a time), with an empty HOME and CI=true, ended after 6385 s, 106.4 minutes of wall time, against the 100 minutes allowed on a 2-core machine, so the budget is missed (`ci_two_core_wall` in `signoff/pending`). The set-up, the tests and the sign-off of the array and of the periphery took 1.5 minutes, the view configuration 1.9 minutes (its two `view_timing` runs, 3.6 minutes of run time, longest 1.9), and the macro's sign-off 102.9 minutes, of which the planted faults took 5.9. No other simulation ran on the machine during the run. The commits after a7d57ee change only documents and `signoff/pending`. The table gives each bench's run time in the macro's sign-off, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section), and its share of the 209.8 minutes of run time. Every ngspice run is one thread; `seq_flow` and `boot_flow` run the OpenROAD flow on two. The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` and `boot_bench` one each).
+The whole `.ci/run` of a clean clone of a7d57ee, pinned to two cores (`taskset -c 0,1`, so sign-off ran two simulations at a time), with an empty HOME and CI=true, ended after 6385 s, 106.4 minutes of wall time, against the 100 minutes allowed on a 2-core machine, so the budget is missed (`ci_two_core_wall` in `signoff/pending`). The set-up, the tests and the sign-off of the array and of the periphery took 1.5 minutes, the view configuration 1.9 minutes (its two `view_timing` runs, 3.6 minutes of run time, longest 1.9), and the macro's sign-off 102.9 minutes, of which the planted faults took 5.9. No other simulation ran on the machine during the run. The commits after a7d57ee change only documents, `signoff/pending` and a waveform helper of the tests. The table gives each bench's run time in the macro's sign-off, summed by `python3 -m tolfuse.bench_times` from the file times of each ngspice run and each command bench (ngspice prints no elapsed time for a deck with a control section), and its share of the 209.8 minutes of run time. Every ngspice run is one thread; `seq_flow` and `boot_flow` run the OpenROAD flow on two. The fault reruns are counted under their bench (`model` holds its five fault reruns, `program` five, `seq_bench` and `boot_bench` one each).
 
 | Bench | Runs | Minutes of run time | Share | Longest run | In the run of 9b3734d |
 |---|---|---|---|---|---|
